@@ -1,0 +1,14 @@
+Agatrickle start-up from the supply ramp
+.param vin=0
+.include $ROOT/benches/modulator_drive.spi
+
+* The boot capacitors are compared at the end of each charging phase, just
+* before clk falls, and v1 at the release of rst_n.
+.control
+save v(xdut.xsampler.bsp_hi) v(xdut.xsampler.bsp_lo) v(xdut.xsampler.bsn_hi) v(xdut.xsampler.bsn_lo) v(xdut.v1p) v(xdut.v1n)
+tran 1n 325n
+let bsp = v(xdut.xsampler.bsp_hi) - v(xdut.xsampler.bsp_lo)
+let bsn = v(xdut.xsampler.bsn_hi) - v(xdut.xsampler.bsn_lo)
+wrdata startup.txt bsp bsn v(xdut.v1p) v(xdut.v1n)
+.endc
+.end

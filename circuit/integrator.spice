@@ -1,0 +1,66 @@
+.subckt integrator shp shn vrefp vrefn phi1 phi1b eq pre v1p v1n vdd vss
+
+* INPUT RESISTOR, 4 x 35 kOhm A SIDE
+* Placed ahead of SW_IN so the resistor's own capacitance never integrates during hold.
+xrp1 shp rp1 vss rhigh w=1u l=24.6u b=0
+xrp2 rp1 rp2 vss rhigh w=1u l=24.6u b=0
+xrp3 rp2 rp3 vss rhigh w=1u l=24.6u b=0
+xrp4 rp3 xp vss rhigh w=1u l=24.6u b=0
+xrn1 shn rn1 vss rhigh w=1u l=24.6u b=0
+xrn2 rn1 rn2 vss rhigh w=1u l=24.6u b=0
+xrn3 rn2 rn3 vss rhigh w=1u l=24.6u b=0
+xrn4 rn3 xn vss rhigh w=1u l=24.6u b=0
+
+* INPUT SWITCH SW_IN
+* Both halves work at 0.6 V, close to threshold at ss, 1.08 V, -20 C.
+* 20 um each keeps the on-resistance near 5 kOhm there, 2.5 % of R.
+xswpn xp phi1 v1p vss sg13_lv_nmos w=20u l=0.13u
+xswpp xp phi1b v1p vdd sg13_lv_pmos w=20u l=0.13u
+xswnn xn phi1 v1n vss sg13_lv_nmos w=20u l=0.13u
+xswnp xn phi1b v1n vdd sg13_lv_pmos w=20u l=0.13u
+
+* INTEGRATION CAPACITOR C1, 4 x 2.5 PF A SIDE
+xc1p1 v1p vss cap_cmim w=40.8u l=40.8u
+xc1p2 v1p vss cap_cmim w=40.8u l=40.8u
+xc1p3 v1p vss cap_cmim w=40.8u l=40.8u
+xc1p4 v1p vss cap_cmim w=40.8u l=40.8u
+xc1n1 v1n vss cap_cmim w=40.8u l=40.8u
+xc1n2 v1n vss cap_cmim w=40.8u l=40.8u
+xc1n3 v1n vss cap_cmim w=40.8u l=40.8u
+xc1n4 v1n vss cap_cmim w=40.8u l=40.8u
+
+* JUNCTION EQUALISER
+* x is driven through 2R in hold, so a few kOhm across it leaves a few percent of the input.
+xeqn xp eq xn vss sg13_lv_nmos w=4u l=0.13u
+xeqp xp eqb xn vdd sg13_lv_pmos w=4u l=0.13u
+xeqin eqb eq vss vss sg13_lv_nmos w=0.5u l=0.13u   ; local inverter
+xeqip eqb eq vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* PRESET DIVIDER, 2 x 2 KOHM, GATED AT THE REFERENCE ENDS
+* The switches sit where their gate drive is full, at 1.0 V and 0.2 V.
+xpretop vrefp preb dtop vdd sg13_lv_pmos w=4u l=0.13u
+xrtop dtop mid vss rhigh w=1u l=1.3u b=0
+xrbot mid dbot vss rhigh w=1u l=1.3u b=0
+xprebot dbot pre vrefn vss sg13_lv_nmos w=2u l=0.13u
+xprein preb pre vss vss sg13_lv_nmos w=1u l=0.13u   ; local inverter
+xpreip preb pre vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* PRESET TIES TO THE MIDPOINT
+* 20 um halves settle 10 pF to 0.6 V well inside the 32 preset cycles at slow.
+xtv1pn mid pre v1p vss sg13_lv_nmos w=20u l=0.13u
+xtv1pp mid preb v1p vdd sg13_lv_pmos w=20u l=0.13u
+xtv1nn mid pre v1n vss sg13_lv_nmos w=20u l=0.13u
+xtv1np mid preb v1n vdd sg13_lv_pmos w=20u l=0.13u
+xtxpn mid pre xp vss sg13_lv_nmos w=1u l=0.13u   ; x carries femtofarads only
+xtxpp mid preb xp vdd sg13_lv_pmos w=1u l=0.13u
+xtxnn mid pre xn vss sg13_lv_nmos w=1u l=0.13u
+xtxnp mid preb xn vdd sg13_lv_pmos w=1u l=0.13u
+
+* WIRE LOADS
+cw_xp xp vss 3f   ; rhigh end to SW_IN
+cw_xn xn vss 3f
+cw_v1p v1p vss 30f   ; C1 array to comparator
+cw_v1n v1n vss 30f
+cw_mid mid vss 10f
+
+.ends integrator
