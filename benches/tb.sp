@@ -4,7 +4,7 @@ Agatrickle whole modulator at a DC input
 
 .control
 save v(dout)
-tran 10n 2895n 330n
+tran 10n 2905n 340n
 wrdata dout.txt v(dout)
 .endc
 .end

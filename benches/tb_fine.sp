@@ -1,0 +1,12 @@
+Agatrickle whole modulator at a DC input, reltol 1e-5
+.param vin=0.4
+.include $ROOT/benches/modulator_drive.spi
+
+* The tb deck at ten times the tolerance, for one recorded comparison of the count.
+.control
+option reltol=1e-5
+save v(dout)
+tran 10n 2905n 340n
+wrdata dout.txt v(dout)
+.endc
+.end
