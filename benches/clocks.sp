@@ -33,11 +33,13 @@ xlsw2 mid phi1 mid 0 sg13_lv_nmos w=20u l=0.13u
 xlsw3 mid phi1b mid vdd_load sg13_lv_pmos w=20u l=0.13u
 xlsw4 mid phi1b mid vdd_load sg13_lv_pmos w=20u l=0.13u
 
-* EQ LOAD, EQUALISER GATE
+* EQ LOAD, EQUALISER GATES
 xleq1 mid eq mid 0 sg13_lv_nmos w=4u l=0.13u
-xleqin eq_load_n eq 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xleqip eq_load_n eq vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u
+xleqin eq_load_n eq 0 0 sg13_lv_nmos w=1u l=0.13u
+xleqip eq_load_n eq vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
 xleq2 mid eq_load_n mid vdd_load sg13_lv_pmos w=4u l=0.13u
+xleq3 mid eq mid 0 sg13_lv_nmos w=3u l=0.13u   ; tap equalisers
+xleq4 mid eq_load_n mid vdd_load sg13_lv_pmos w=3u l=0.13u
 
 * PHI2 LOAD, COMPARATOR CLOCK AND BOTTOM SHORT
 xlct 0 phi2 0 0 sg13_lv_nmos w=3u l=0.13u
@@ -56,20 +58,14 @@ cboot1 bootp 0 5f
 cboot2 bootn 0 5f
 
 * FBP AND FBN LOADS, BOTTOM-PLATE SWITCHES
-xlfp1 mid fbp mid 0 sg13_lv_nmos w=4u l=0.13u
-xlfp2 mid fbp mid 0 sg13_lv_nmos w=4u l=0.13u
-xlfp3n fbp_load_n fbp 0 0 sg13_lv_nmos w=1u l=0.13u
-xlfp3p fbp_load_n fbp vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xlfp4n fbp_load_n fbp 0 0 sg13_lv_nmos w=1u l=0.13u
-xlfp4p fbp_load_n fbp vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xlfp5 mid fbp_load_n mid vdd_load sg13_lv_pmos w=16u l=0.13u
-xlfn1 mid fbn mid 0 sg13_lv_nmos w=4u l=0.13u
-xlfn2 mid fbn mid 0 sg13_lv_nmos w=4u l=0.13u
-xlfn3n fbn_load_n fbn 0 0 sg13_lv_nmos w=1u l=0.13u
-xlfn3p fbn_load_n fbn vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xlfn4n fbn_load_n fbn 0 0 sg13_lv_nmos w=1u l=0.13u
-xlfn4p fbn_load_n fbn vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xlfn5 mid fbn_load_n mid vdd_load sg13_lv_pmos w=16u l=0.13u
+xlfp1 mid fbp mid 0 sg13_lv_nmos w=12u l=0.13u
+xlfp3n fbp_load_n fbp 0 0 sg13_lv_nmos w=3u l=0.13u
+xlfp3p fbp_load_n fbp vdd_load vdd_load sg13_lv_pmos w=6u l=0.13u
+xlfp5 mid fbp_load_n mid vdd_load sg13_lv_pmos w=24u l=0.13u
+xlfn1 mid fbn mid 0 sg13_lv_nmos w=12u l=0.13u
+xlfn3n fbn_load_n fbn 0 0 sg13_lv_nmos w=3u l=0.13u
+xlfn3p fbn_load_n fbn vdd_load vdd_load sg13_lv_pmos w=6u l=0.13u
+xlfn5 mid fbn_load_n mid vdd_load sg13_lv_pmos w=24u l=0.13u
 
 * PRE LOAD, INTEGRATOR AND SAMPLER PRESET SWITCHES
 xlpr1 mid pre mid 0 sg13_lv_nmos w=20u l=0.13u

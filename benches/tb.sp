@@ -2,9 +2,10 @@ Agatrickle whole modulator at a DC input
 .param vin=0.4
 .include $ROOT/benches/modulator_drive.spi
 
+* Without a maximum step the run stops at a clk edge with a time step too small at vdd.
 .control
 save v(dout)
-tran 10n 2905n 340n
+tran 10n 2905n 340n 0.1n
 wrdata dout.txt v(dout)
 .endc
 .end

@@ -73,7 +73,7 @@ xeqna1 eq_n phi1_req_n eq_stack vss sg13_lv_nmos w=3u l=0.13u   ; eq rise, on th
 xeqna2 eq_stack phi1b vss vss sg13_lv_nmos w=3u l=0.13u
 xeqnp1 eq_n phi1_req_n vdd vdd sg13_lv_pmos w=4u l=0.13u   ; 25 fF, starts phi1
 xeqnp2 eq_n phi1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xeqn eq eq_n vss vss sg13_lv_nmos w=1.5u l=0.13u   ; sets the eq lead
+xeqn eq eq_n vss vss sg13_lv_nmos w=2u l=0.13u   ; sets the eq lead
 xeqp eq eq_n vdd vdd sg13_lv_pmos w=3u l=0.13u   ; 40 fF, off the gap path
 xeqfn eq_fast eq_n vss vss sg13_lv_nmos w=1u l=0.13u   ; unloaded copy of eq for phi2
 xeqfp eq_fast eq_n vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -91,19 +91,19 @@ xphi1bn phi1b phi1_copy vss vss sg13_lv_nmos w=5u l=0.13u   ; 120 fF
 xphi1bp phi1b phi1_copy vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; fast rise, on the gap path
 
 * FEEDBACK GATING
-* fbp and fbn are NORs on phi1_n beside the phi1 driver, so the bottom plates move with SW_IN.
-* The latch side of each stack sits at vdd, where it has settled long before phi1.
+* fbp and fbn start from phi1_req_n, two gates ahead of phi1, so the bottom plates settle while
+* SW_IN closes. They end at the clk fall, ahead of SW_IN, and the bottoms then float until phi2.
 xqpin qp_n qp vss vss sg13_lv_nmos w=0.5u l=0.13u   ; light load on the latch
 xqpip qp_n qp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xqnin qn_n qn vss vss sg13_lv_nmos w=0.5u l=0.13u   ; light load on the latch
 xqnip qn_n qn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xfbpp1 fbp_stack qp_n vdd vdd sg13_lv_pmos w=5u l=0.13u   ; 50 fF
-xfbpp2 fbp phi1_n fbp_stack vdd sg13_lv_pmos w=5u l=0.13u
-xfbpn1 fbp phi1_n vss vss sg13_lv_nmos w=1.5u l=0.13u
+xfbpp1 fbp_stack qp_n vdd vdd sg13_lv_pmos w=10u l=0.13u   ; 70 fF, 12 um and 9 um of gates
+xfbpp2 fbp phi1_req_n fbp_stack vdd sg13_lv_pmos w=10u l=0.13u
+xfbpn1 fbp phi1_req_n vss vss sg13_lv_nmos w=2u l=0.13u
 xfbpn2 fbp qp_n vss vss sg13_lv_nmos w=1u l=0.13u
-xfbnp1 fbn_stack qn_n vdd vdd sg13_lv_pmos w=5u l=0.13u   ; 50 fF
-xfbnp2 fbn phi1_n fbn_stack vdd sg13_lv_pmos w=5u l=0.13u
-xfbnn1 fbn phi1_n vss vss sg13_lv_nmos w=1.5u l=0.13u
+xfbnp1 fbn_stack qn_n vdd vdd sg13_lv_pmos w=10u l=0.13u   ; 70 fF, 12 um and 9 um of gates
+xfbnp2 fbn phi1_req_n fbn_stack vdd sg13_lv_pmos w=10u l=0.13u
+xfbnn1 fbn phi1_req_n vss vss sg13_lv_nmos w=2u l=0.13u
 xfbnn2 fbn qn_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * OUTPUT FLOP, RISING EDGE, CLEARED BY RST_N

@@ -2,7 +2,7 @@
 
 * INPUT RESISTOR, 4 x 35 kOhm A SIDE
 * Placed ahead of SW_IN so the resistor's own capacitance never integrates during hold.
-xrp1 shp rp1 vss rhigh w=1u l=24.6u b=0
+xrp1 shp rp1 vss rhigh w=1u l=24.6u b=0   ; 24.6 squares and the heads, 35 kOhm
 xrp2 rp1 rp2 vss rhigh w=1u l=24.6u b=0
 xrp3 rp2 rp3 vss rhigh w=1u l=24.6u b=0
 xrp4 rp3 xp vss rhigh w=1u l=24.6u b=0
@@ -20,7 +20,7 @@ xswnn xn phi1 v1n vss sg13_lv_nmos w=20u l=0.13u
 xswnp xn phi1b v1n vdd sg13_lv_pmos w=20u l=0.13u
 
 * INTEGRATION CAPACITOR C1, 4 x 2.5 PF A SIDE
-xc1p1 v1p vss cap_cmim w=40.8u l=40.8u
+xc1p1 v1p vss cap_cmim w=40.8u l=40.8u   ; 2.5 pF at 1.5 fF/um2
 xc1p2 v1p vss cap_cmim w=40.8u l=40.8u
 xc1p3 v1p vss cap_cmim w=40.8u l=40.8u
 xc1p4 v1p vss cap_cmim w=40.8u l=40.8u
@@ -29,16 +29,23 @@ xc1n2 v1n vss cap_cmim w=40.8u l=40.8u
 xc1n3 v1n vss cap_cmim w=40.8u l=40.8u
 xc1n4 v1n vss cap_cmim w=40.8u l=40.8u
 
-* JUNCTION EQUALISER
-* x is driven through 2R in hold, so a few kOhm across it leaves a few percent of the input.
-xeqn xp eq xn vss sg13_lv_nmos w=4u l=0.13u
+* JUNCTION AND TAP EQUALISERS
+* The resistor taps hold about 5 fF a side. Left to follow the tracking C_SH tops in hold,
+* they carried input charge without its feedback into C1 and raised the +0.4 V density to 0.79.
+xeqn xp eq xn vss sg13_lv_nmos w=4u l=0.13u   ; x carries the SW_IN junctions
 xeqp xp eqb xn vdd sg13_lv_pmos w=4u l=0.13u
-xeqin eqb eq vss vss sg13_lv_nmos w=0.5u l=0.13u   ; local inverter
-xeqip eqb eq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xtap1n rp1 eq rn1 vss sg13_lv_nmos w=1u l=0.13u   ; settles a tap within 1 ns at slow
+xtap1p rp1 eqb rn1 vdd sg13_lv_pmos w=1u l=0.13u
+xtap2n rp2 eq rn2 vss sg13_lv_nmos w=1u l=0.13u
+xtap2p rp2 eqb rn2 vdd sg13_lv_pmos w=1u l=0.13u
+xtap3n rp3 eq rn3 vss sg13_lv_nmos w=1u l=0.13u
+xtap3p rp3 eqb rn3 vdd sg13_lv_pmos w=1u l=0.13u
+xeqin eqb eq vss vss sg13_lv_nmos w=1u l=0.13u   ; local inverter, 7 um of PMOS gates
+xeqip eqb eq vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * PRESET DIVIDER, 2 x 2 KOHM, GATED AT THE REFERENCE ENDS
 * The switches sit where their gate drive is full, at 1.0 V and 0.2 V.
-xpretop vrefp preb dtop vdd sg13_lv_pmos w=4u l=0.13u
+xpretop vrefp preb dtop vdd sg13_lv_pmos w=5.7u l=0.13u   ; 2.85x the NMOS, so mid sits at 0.6 V
 xrtop dtop mid vss rhigh w=1u l=1.3u b=0
 xrbot mid dbot vss rhigh w=1u l=1.3u b=0
 xprebot dbot pre vrefn vss sg13_lv_nmos w=2u l=0.13u

@@ -1,0 +1,118 @@
+Design failures
+===============
+
+We keep here every design failure met on the way, with its cause and the fix.
+A failure that is still open says so and names the row or budget it misses.
+Figures are from schematic simulations with the runs named beside them.
+
+Clock generator
+---------------
+
+eq led phi1 by 80 ps
+   eq and phi1 came from separate gate chains, so the eq fall and the phi1 rise
+   drifted apart over corners. Both now start from one node (eq_n), and the weak
+   eq pull-down sets the lead. The clocks bench reads 15 to 36 ps over the
+   corners, inside the 50 ps that the review allows.
+
+phi2d lagged phi2 by too little or too much
+   A plain delay chain moved both edges of phi2d. Two skewed inverters now
+   delay only the phi2d fall, which must trail phi2 by 30 to 100 ps.
+
+phi2 could close before SW_IN had opened
+   phi2 rose from clk alone while phi1 was still falling at the slow corner.
+   phi2 now waits for an unloaded copy of eq, which rises only after phi1b is
+   back high, so sampling starts only once both halves of SW_IN are open.
+
+The feedback plates moved after SW_IN had closed
+   fbp and fbn were gated by phi1 after its driver, so the bottom plates of the
+   sampling capacitors moved a gate delay into the integration phase. They are
+   now NOR gates on phi1_n beside the phi1 driver.
+
+Bench traps in the clocks deck
+   A ``>`` inside an ngspice control-block expression was read as an output
+   redirection and wrote a stray file, and ``eq`` is an operator of the
+   control language, so the net eq is read only as ``v(eq)``.
+
+Sampler
+-------
+
+The bottom-plate short was nearly off at the slow corner
+   A transmission gate at 0.6 V measured about 5 kΩ at slow, 1.08 V and
+   −20 °C. The short is now two NMOS halves whose gates are lifted from the
+   boot capacitors of the two top switches, so their gate charge comes from
+   vin and vdd and never from the floating bottom plates.
+
+The bottom common mode settled about 90 mV high
+   Each top switch leaves about 20 fC on its floating top plate at the phi2d
+   fall, and the next phi1 turns it into bottom-plate charge. A 31 fF capacitor
+   from phi2db on each bottom plate now couples the opposite charge. It was
+   sized at the typical corner, and the sampling bench still reads the bottom
+   common mode 8 to 56 mV high at the other corners. Open: it is to be replaced
+   by a restoring path that does not depend on a matched capacitance.
+
+The preset left the bottom plates off 0.6 V
+   The gating switches of the 5 kΩ preset legs differed in on-resistance
+   between the PMOS and the NMOS end. The PMOS is now 2.8 times the NMOS width,
+   and the sampling bench reads 1.5 to 5.5 mV left over the corners, against a
+   1 mV target. Open.
+
+Sampler and reference power over budget
+   The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 54 to
+   82 µW from the supply and 18.6 to 21.8 µW from the references over the
+   corners, against 40 µW and 10 µW in the block budgets. The total power row
+   still holds at the typical corner. Open.
+
+Integrator
+----------
+
+The +0.4 V density read 0.79 at the typical corner
+   The first whole-modulator run at +0.4 V gave 203 ones in 256 (0.793, limit
+   0.78). rhigh puts about 1.8 fF on each end of each 35 kΩ segment, so the
+   three inner taps of R hold about 11 fF a side. In hold they followed the
+   tracking C_SH tops, and at the next phi1 that input charge reached C1
+   without its feedback, the same fault as the junction x of the design
+   review. Equalisers on the three tap pairs, driven by eq like the one on x,
+   brought the count to 198 (0.773). Halving the resistor width instead gave
+   199. Both runs were the tb deck at tt with the fixes of the time-step
+   failure below, outside CI.
+
+The preset left v1 at 583 mV
+   The gated divider's PMOS (4 µm) dropped 114 mV and its NMOS (2 µm) 80 mV,
+   so the midpoint sat 17 mV low, read on the startup bench at tt. The PMOS is
+   now 5.7 µm, 2.85 times the NMOS, as in the sampler's own preset.
+
+SW_IN on-resistance over budget at the slow corner
+   The 20 µm halves of SW_IN measure about 5 kΩ at slow, 1.08 V and −20 °C,
+   against a budget of 1.4 kΩ (219 Ω at typical). The excess is 3.6 % of R and
+   lowers α by about that much at the slow corner only. Open: the switch is to
+   be bootstrapped or widened once the x-node capacitance budget is re-run.
+
+Comparator
+----------
+
+The comparator kept its last decision against a 10 mV input
+   The SR-latch NAND gates loaded the latch nodes directly, and their gate
+   capacitance followed the stored state. Two inverters a side now keep the SR
+   latch away from the regenerating nodes.
+
+The trim array had 1.2 mV of offset at code 0
+   A NAND drove each trim plate, so the impedance seen from the drain node
+   depended on the sign bit. An inverter now drives every plate, whatever the
+   sign.
+
+Whole modulator
+---------------
+
+The whole-modulator transient stopped with a too-small time step
+   The tb deck stopped with "Timestep too small, trouble with node vdd" at
+   1.855 µs, and at 2.055 µs once 100 pF of decoupling was added beside the
+   macro.
+   Every stop fell on a clk rise, at times that moved with the options
+   (0.6 to 2.5 µs), and the time step had collapsed to 1e-20 s. Runs to
+   2.9 µs at tt each changed one thing. trap integration, itl4 = 100,
+   trtol = 1, looser abstol and vntol and a stiffer supply all stopped the
+   same way. A maximum step of 0.1 ns completed, and so did rshunt = 1e12
+   with gmin = 1e-11, with the same count of 203. The tb decks now set the
+   0.1 ns maximum step and the configuration sets rshunt and gmin for every
+   bench. The shunts add 0.6 pA a node, well under the leakage in the hold
+   budget.

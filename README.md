@@ -1,0 +1,57 @@
+# Agatrickle
+
+Agatrickle is a first-order differential delta-sigma modulator, delivered as a hard macro for IHP SG13G2. It runs at 100 MHz with an oversampling ratio of 167 (300 kHz band) from 1.2 V. The loop filter is a passive switched-capacitor integrator run in ultra incomplete settling, so the dynamic latch comparator is its only active circuit. The comparator carries a 5-bit capacitive offset trim. The bitstream is meant for a sinc² decimator beside the macro.
+
+Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim, with estimated wire loads as explicit capacitors.
+
+```
+ vinp/vinn ─► sampler ──shp/shn──► integrator ──v1p/v1n──► comparator ──qp/qn──► clockgen ──► dout
+              C_SH 10 pF            R 140 kΩ, junction x     CCLSA + SR latch        non-overlap
+              bootstrapped top      equalisers, SW_IN, C1    5-bit cap trim          feedback gating
+              bottom plates = DAC   preset to 0.6 V                                  preset, output DFF
+                ▲ fbp/fbn/phi2/phi2d/pre   ▲ phi1/eq/pre       ▲ phi2                  ▲ clk, rst_n
+                └──────────────────────── clockgen phases ────────────────────────────┘
+```
+
+## Results
+
+RESULTS
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode 0.6 V, full scale ±0.8 V |
+| vrefp, vrefn | in | references, 1.0 V and 0.2 V |
+| clk | in | 100 MHz clock; clk high is the integration phase |
+| rst_n | in | preset while low; hold it low for 32 cycles after power-up |
+| trim4 | in | trim sign: high loads the + drain node |
+| trim3 … trim0 | in | trim magnitude, 8, 4, 2 and 1 units |
+| dout | out | bitstream, changes just after the clk rise |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Operation
+
+While clk is high, phi1 closes the input switch SW_IN and the charge on the sampling capacitors flows through R into C1. The bottom plates of the sampling capacitors are switched to vrefp or vrefn as the last decision selects, so the feedback reaches C1 through the same R as the signal. While clk is low, SW_IN is open, the comparator decides on v1 and the sampling capacitors track the input. Equaliser switches short the two sides of the resistor taps and of the junction x between R and SW_IN whenever SW_IN is open, so no input charge collects there without its feedback. With rst_n low the clock generator holds phi1 low and ties v1, x and the sampling capacitor bottoms to 0.6 V. The first decision after the release appears on dout 10 ns after the first integration phase starts.
+
+## Set-up and use
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the `signoff` command, which judges every figure against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+
+After cloning, two commands do everything:
+
+    make tb                # whole modulator, 256 cycles at +0.4 V, tt (CORNER= VDD= TEMP= VIN=)
+    make test              # pytest, then signoff run on every configuration, then signoff/pending
+
+`make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuit/ | sampler, integrator, comparator and clockgen subcircuits, and the top netlist agatrickle.spice |
+| benches/ | ngspice decks of the whole modulator (tb, hold, power, startup), block benches (clocks, sampling) and the comparator scripts (resolve, trim) |
+| agatrickle/ | measurement code: ones density, hold drift, start-up, power, threshold and trim-code searches, the ngspice shared-library driver |
+| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design failures |
