@@ -25,7 +25,10 @@ hand estimates, not simulations.
      - serious
      - Equaliser transmission gate between x+ and x− in the integrator, closed
        whenever SW_IN is open. The clock generator drops eq one gate delay
-       before phi1 rises (at most 50 ps) and raises it after phi1 falls.
+       before phi1 rises (at most 50 ps) and raises it after phi1 falls. The
+       first whole-modulator runs showed that the three inner taps of R carry
+       the same fault, so they have equalisers on eq too (Design failures,
+       Integrator).
      - tb rows ones_density (every corner) and ones_density_negative; clocks
        bench eq_lead_ps; junction areas and rhigh capacitance are in the
        schematic.
@@ -60,7 +63,8 @@ hand estimates, not simulations.
        the simulator's default tolerance is larger than the hold budget.
      - serious
      - α range 0.0021 to 0.0059. The hold deck runs at reltol 1e-5, and the tb
-       count was compared at reltol 1e-4 and 1e-5 once (doc/failures.rst).
+       count was compared at reltol 1e-4 and 1e-5 once (Design failures,
+       Whole modulator).
      - hold_drift at every corner; the recorded tolerance comparison.
    * - R6
      - A 2.0 mV trim step leaves no room for the ±1.0 mV stretch goal.

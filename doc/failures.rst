@@ -28,6 +28,11 @@ The feedback plates moved after SW_IN had closed
    sampling capacitors moved a gate delay into the integration phase. They are
    now NOR gates on phi1_n beside the phi1 driver.
 
+The phi1 rise gap is 0.42 ns at the slow corner
+   The earlier feedback gates load phi1_req_n, so phi1 now rises 0.416 ns after
+   phi2d falls at slow (clocks bench), against a 0.15 to 0.4 ns budget. T1 is
+   still 4.98 ns, above its 4.6 ns budget. Open.
+
 Bench traps in the clocks deck
    A ``>`` inside an ngspice control-block expression was read as an output
    redirection and wrote a stray file, and ``eq`` is an operator of the
@@ -46,21 +51,25 @@ The bottom common mode settled about 90 mV high
    Each top switch leaves about 20 fC on its floating top plate at the phi2d
    fall, and the next phi1 turns it into bottom-plate charge. A 31 fF capacitor
    from phi2db on each bottom plate now couples the opposite charge. It was
-   sized at the typical corner, and the sampling bench still reads the bottom
-   common mode 8 to 56 mV high at the other corners. Open: it is to be replaced
-   by a restoring path that does not depend on a matched capacitance.
+   sized at the typical corner with the first 4 µm feedback switches. With
+   the 12 µm and 24 µm switches the sampling bench reads the bottom common
+   mode 23 mV high at tt, 62 mV high at fast and 238 mV low at slow after the
+   −0.8 V step. The 1 MΩ strings restore it with a time constant of about
+   100 ns, far longer than a cycle. Open: it is to be replaced by a restoring
+   path that does not depend on a matched capacitance.
 
 The preset left the bottom plates off 0.6 V
    The gating switches of the 5 kΩ preset legs differed in on-resistance
    between the PMOS and the NMOS end. The PMOS is now 2.8 times the NMOS width,
-   and the sampling bench reads 1.5 to 5.5 mV left over the corners, against a
+   and the sampling bench reads 1.7 to 5.6 mV left over the corners, against a
    1 mV target. Open.
 
 Sampler and reference power over budget
-   The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 54 to
-   82 µW from the supply and 18.6 to 21.8 µW from the references over the
-   corners, against 40 µW and 10 µW in the block budgets. The total power row
-   still holds at the typical corner. Open.
+   The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 58 to
+   89 µW from the supply and 21.6 to 29.2 µW from the references over the
+   corners (sampling bench, with the wider feedback switches), against 40 µW
+   and 10 µW in the block budgets. The total power row still holds at the
+   typical corner (214.7 µW). Open.
 
 Integrator
 ----------
@@ -75,6 +84,19 @@ The +0.4 V density read 0.79 at the typical corner
    brought the count to 198 (0.773). Halving the resistor width instead gave
    199. Both runs were the tb deck at tt with the fixes of the time-step
    failure below, outside CI.
+
+The feedback came out 8 % weaker than the input
+   With the taps equalised the count was still 198 at +0.4 V and 25 at
+   −0.6 V (0.098, limit 0.095). Fitting the change of v1 over each phi1 in
+   both runs gave a_in = 0.00300 and a_fb = 0.00277. The waveforms showed
+   why: the fbp and fbn gates followed phi1, and the 4 µm PMOS bottom switch
+   reached vrefp only 0.6 ns after SW_IN had closed, so the feedback was
+   integrated for a shorter time than the input. The bottom switches are now
+   12 µm (NMOS) and 24 µm (PMOS) with stronger local inverters, which gave a
+   ratio of 1.07. fbp and fbn now start from phi1_req_n, two gates ahead of
+   phi1, which gave 1.045 and counts of 195 and 29 (0.762 and 0.113). The
+   fits and counts are from tb runs at tt outside CI with all nodes of the
+   loop saved.
 
 The preset left v1 at 583 mV
    The gated divider's PMOS (4 µm) dropped 114 mV and its NMOS (2 µm) 80 mV,
