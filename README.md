@@ -45,7 +45,7 @@ The tb count at +0.4 V and tt was compared once between the default tolerance (r
 
 ## Known limits
 
-Every row of the specification on transistors is met on the schematic, but some block budgets are not. The sampler draws more power than its budget, its bottom-plate common mode wanders at the slow and fast corners, and SW_IN is 5 kΩ at the slow corner. The input-to-feedback gain of the loop is still about 4 % high at tt and 7 % at slow, from the time the bottom plates take to settle. Each of these is described in the design failures note (doc) and listed in `signoff/pending`.
+Every row of the specification on transistors is met on the schematic, but some block budgets are not. The sampler draws more power than its budget, its bottom-plate common mode wanders at the slow and fast corners, and SW_IN is 5 kΩ at the slow corner. The input-to-feedback gain of the loop is still about 2.5 % high at tt (from the tb counts at +0.4 V and −0.6 V), because the bottom plates settle while the feedback is already being integrated. Each of these is described in Design failures, under doc/, and the budget misses are listed in `signoff/pending`.
 
 ## Ports
 
