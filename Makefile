@@ -5,12 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-VIN ?= 0.4
+VIN ?=
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-# An empty VDD or TEMP keeps the corner's own (tt: 1.2 V, 27 C).
-AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at vin=$(VIN)
+# An empty VDD or TEMP keeps the corner's own (tt: 1.2 V, 27 C). An empty VIN runs the deck's
+# +0.4 V and, at tt, the -0.6 V run of the negative row beside it. A VIN of its own is still
+# judged against the rows' limits, so a missed row there only means another input.
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
 .PHONY: all setup tb mc pytest test pending clean
 

@@ -82,7 +82,7 @@ xfb_inv_pn fbpb fbp vss vss sg13_lv_nmos w=3u l=0.13u   ; drives the 24 um PMOS 
 xfb_inv_pp fbpb fbp vdd vdd sg13_lv_pmos w=6u l=0.13u
 xfb_inv_nn fbnb fbn vss vss sg13_lv_nmos w=3u l=0.13u
 xfb_inv_np fbnb fbn vdd vdd sg13_lv_pmos w=6u l=0.13u
-xfb_low_p bp fbp vrefn vss sg13_lv_nmos w=12u l=0.13u   ; 90 ohm, bottom settles in about 50 ps
+xfb_low_p bp fbp vrefn vss sg13_lv_nmos w=12u l=0.13u   ; bottom time constant about 70 ps at tt
 xfb_high_n bn fbpb vrefp vdd sg13_lv_pmos w=24u l=0.13u   ; 2x the NMOS for a similar settling
 xfb_low_n bn fbn vrefn vss sg13_lv_nmos w=12u l=0.13u
 xfb_high_p bp fbnb vrefp vdd sg13_lv_pmos w=24u l=0.13u

@@ -90,13 +90,14 @@ The feedback came out 8 % weaker than the input
    −0.6 V (0.098, limit 0.095). Fitting the change of v1 over each phi1 in
    both runs gave a_in = 0.00300 and a_fb = 0.00277. The waveforms showed
    why: the fbp and fbn gates followed phi1, and the 4 µm PMOS bottom switch
-   reached vrefp only 0.6 ns after SW_IN had closed, so the feedback was
-   integrated for a shorter time than the input. The bottom switches are now
+   came within 50 mV of vrefp only 0.7 ns after SW_IN had closed, so the
+   feedback was integrated for a shorter time than the input. The bottom switches are now
    12 µm (NMOS) and 24 µm (PMOS) with stronger local inverters, which gave a
    ratio of 1.07. fbp and fbn now start from phi1_req_n, two gates ahead of
    phi1, which gave 1.045 and counts of 195 and 29 (0.762 and 0.113). The
-   fits and counts are from tb runs at tt outside CI with all nodes of the
-   loop saved.
+   fits and counts are from tb runs at tt outside CI with the loop nodes
+   saved. With the feedback NOR gates widened to 10 µm the CI run reads 194
+   and 30 (0.758 and 0.117), a gain about 2.5 % high.
 
 The preset left v1 at 583 mV
    The gated divider's PMOS (4 µm) dropped 114 mV and its NMOS (2 µm) 80 mV,

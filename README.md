@@ -66,12 +66,14 @@ While clk is high, phi1 closes the input switch SW_IN and the charge on the samp
 
 ## Set-up and use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the `signoff` command, which judges every figure against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the `signoff` command, which judges every figure against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
 
 After cloning, two commands do everything:
 
-    make tb                # whole modulator, 256 cycles at +0.4 V, tt (CORNER= VDD= TEMP= VIN=)
+    make tb                # whole modulator, 256 cycles after preset at +0.4 V (CORNER= VDD= TEMP= VIN=)
     make test              # pytest, then signoff run on every configuration, then signoff/pending
+
+`make tb` prints the ones count and density of each run. At tt it also runs the −0.6 V input of the ones_density_negative row. With VIN set, the rows' verdicts that signoff prints compare another input with their limits, so a missed row there says nothing about the design.
 
 `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
