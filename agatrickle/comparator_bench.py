@@ -3,7 +3,7 @@ from pathlib import Path
 
 from agatrickle.measure import crossings, value_at
 from agatrickle.ngspice_shared import Ngspice, SimulationError
-from agatrickle.search import trim_bits
+from agatrickle import search
 
 FIRST_EVALUATION = 3e-9  # phi2 rises, supply settled
 SECOND_EVALUATION = 13e-9
@@ -77,7 +77,11 @@ class ComparatorBench:
         return traces
 
     def _code(self, code):
-        return dict(zip(("t4", "t3", "t2", "t1", "t0"), trim_bits(code)))
+        return dict(zip(("t4", "t3", "t2", "t1", "t0"), search.trim_bits(code)))
+
+    def threshold(self, code, span, steps):
+        """Differential input at which the decision turns high, searched from -span to +span."""
+        return search.threshold(lambda differential: self.decide(differential, code), -span, span, steps)
 
     def decide(self, differential, code=0):
         """True when qp is high after the first evaluation with this differential input."""

@@ -17,7 +17,7 @@ def main():
     bench = ComparatorBench()
     times, kickback = [], []
     for code in CODES:
-        threshold = search.threshold(lambda differential: bench.decide(differential, code), -RANGE, RANGE, STEPS)
+        threshold = bench.threshold(code, RANGE, STEPS)
         for sign in (1, -1):
             times.append(bench.resolve_time(threshold + sign * OVERDRIVE, threshold - sign * PRECONDITION, sign > 0, code))
             if code == 0:

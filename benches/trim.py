@@ -16,17 +16,14 @@ POLARITY = 1  # a positive code loads dp and raises the threshold
 def main():
     bench = ComparatorBench()
 
-    def threshold(code, span=RANGE, steps=STEPS):
-        return search.threshold(lambda differential: bench.decide(differential, code), -span, span, steps)
-
     def trimmed(code):
         try:
-            return threshold(code, NEAR, NEAR_STEPS)
+            return bench.threshold(code, NEAR, NEAR_STEPS)
         except search.SearchError:
-            return threshold(code)
+            return bench.threshold(code, RANGE, STEPS)
 
     # UNTRIMMED
-    before = threshold(0)
+    before = bench.threshold(0, RANGE, STEPS)
 
     # CODE SEARCH
     code = search.trim_code(lambda candidate: bench.decide(0.0, candidate), before, POLARITY)
