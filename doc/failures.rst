@@ -11,12 +11,16 @@ Clock generator
 eq led phi1 by 80 ps
    eq and phi1 came from separate gate chains, so the eq fall and the phi1 rise
    drifted apart over corners. Both now start from one node (eq_n), and the weak
-   eq pull-down sets the lead. The clocks bench reads 15 to 36 ps over the
-   corners, inside the 50 ps that the review allows.
+   eq pull-down sets the lead. With the tap equalisers on eq the pull-down is
+   2 µm, and the clocks bench reads a lead of 10 to 13 ps at fast, 16 to 20 ps
+   at tt and 25 to 30 ps at slow (schematic), inside the 50 ps that the
+   review allows.
 
 phi2d lagged phi2 by too little or too much
    A plain delay chain moved both edges of phi2d. Two skewed inverters now
-   delay only the phi2d fall, which must trail phi2 by 30 to 100 ps.
+   delay only the phi2d fall, which must trail phi2 by 30 to 100 ps. The
+   clocks bench reads 36 ps at fast, 54 ps at tt and 86 ps at slow
+   (schematic).
 
 phi2 could close before SW_IN had opened
    phi2 rose from clk alone while phi1 was still falling at the slow corner.
@@ -25,8 +29,9 @@ phi2 could close before SW_IN had opened
 
 The feedback plates moved after SW_IN had closed
    fbp and fbn were gated by phi1 after its driver, so the bottom plates of the
-   sampling capacitors moved a gate delay into the integration phase. They are
-   now NOR gates on phi1_n beside the phi1 driver.
+   sampling capacitors moved a gate delay into the integration phase. They
+   became NOR gates on phi1_n beside the phi1 driver, and later moved to
+   phi1_req_n (see the feedback entry under Integrator).
 
 The phi1 rise gap is 0.42 ns at the slow corner
    The earlier feedback gates load phi1_req_n, so phi1 now rises 0.416 ns after
@@ -43,13 +48,14 @@ Sampler
 
 The bottom-plate short was nearly off at the slow corner
    A transmission gate at 0.6 V measured about 5 kΩ at slow, 1.08 V and
-   −20 °C. The short is now two NMOS halves whose gates are lifted from the
+   −20 °C (sampling bench during the sampler's design, schematic). The short is now two NMOS halves whose gates are lifted from the
    boot capacitors of the two top switches, so their gate charge comes from
    vin and vdd and never from the floating bottom plates.
 
 The bottom common mode settled about 90 mV high
    Each top switch leaves about 20 fC on its floating top plate at the phi2d
-   fall, and the next phi1 turns it into bottom-plate charge. A 31 fF capacitor
+   fall, and the next phi1 turns it into bottom-plate charge (sampling bench
+   during the sampler's design, schematic). A 31 fF capacitor
    from phi2db on each bottom plate now couples the opposite charge. It was
    sized at the typical corner with the first 4 µm feedback switches. With
    the 12 µm and 24 µm switches the sampling bench reads the bottom common
@@ -105,7 +111,8 @@ The preset left v1 at 583 mV
    now 5.7 µm, 2.85 times the NMOS, as in the sampler's own preset.
 
 SW_IN on-resistance over budget at the slow corner
-   The 20 µm halves of SW_IN measure about 5 kΩ at slow, 1.08 V and −20 °C,
+   The 20 µm halves of SW_IN measure about 5 kΩ at slow, 1.08 V and −20 °C
+   (a schematic figure from the integrator's design, not kept as a bench),
    against a budget of 1.4 kΩ (219 Ω at typical). The excess is 3.6 % of R and
    lowers α by about that much at the slow corner only. Open: the switch is to
    be bootstrapped or widened once the x-node capacitance budget is re-run.
@@ -120,8 +127,9 @@ The comparator kept its last decision against a 10 mV input
 
 The trim array had 1.2 mV of offset at code 0
    A NAND drove each trim plate, so the impedance seen from the drain node
-   depended on the sign bit. An inverter now drives every plate, whatever the
-   sign.
+   depended on the sign bit (comparator bench, schematic). An inverter now
+   drives every plate, whatever the sign, and the resolve bench reads the
+   code 0 threshold at −0.01 mV at slow.
 
 Whole modulator
 ---------------

@@ -35,8 +35,8 @@ More figures of the same run:
 | supply and reference power | 200.9 and 13.8 µW | | | power |
 | fixed drift a cycle (drift_fixed_uv) | −0.45 µV | 0.76 µV | 2.77 µV | hold |
 | v1 common mode after preset | 601 mV | 621 mV | 598 mV | startup |
-| untrimmed offset, 40 samples | | σ 5.19 mV, −10.3 to 11.4 mV | | trim |
-| trimmed offset, 40 samples | | σ 0.45 mV, −0.73 to 0.86 mV | | trim |
+| untrimmed offset, 40 samples | | σ 5.26 mV, −10.3 to 11.4 mV | | trim |
+| trimmed offset, 40 samples | | σ 0.46 mV, −0.73 to 0.86 mV | | trim |
 | threshold at code +15 | | 19.1 mV (−20 °C), 27.1 mV (85 °C) | | resolve |
 
 The rows of the real-number model, the decimator and the layouts are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
