@@ -19,7 +19,7 @@ DECK = """\
 * comparator bench
 .include {header}
 .include {netlist}
-.param vd=0 vpre=0 rsource=50 t4=0 t3=0 t2=0 t1=0 t0=0
+.param vd=0 vpre=0 rsource=50 t4=0 t3=0 t2=0 t1=0 t0=0 vcm={common}
 
 * SUPPLY AND TRIM
 vsupply vdd 0 pwl(0 0 2n {{vdd}})
@@ -37,8 +37,9 @@ vreset reset 0 0
 xclockgen clockin reset qp qn phi1 phi1b phi2 phi2d eq pre fbp fbn dout vdd 0 clockgen
 
 * INPUTS ON 10 PF
-vinp sourcep 0 pwl(0 {{0.6+vpre/2}} 8.5n {{0.6+vpre/2}} 8.55n {{0.6+vd/2}})
-vinn sourcen 0 pwl(0 {{0.6-vpre/2}} 8.5n {{0.6-vpre/2}} 8.55n {{0.6-vd/2}})
+* The common mode is 0.6 V unless the run sets vcm (signoff sim --at vcm=...).
+vinp sourcep 0 pwl(0 {{vcm+vpre/2}} 8.5n {{vcm+vpre/2}} 8.55n {{vcm+vd/2}})
+vinn sourcen 0 pwl(0 {{vcm-vpre/2}} 8.5n {{vcm-vpre/2}} 8.55n {{vcm-vd/2}})
 rinp sourcep inp {{rsource}}
 rinn sourcen inn {{rsource}}
 cinp inp 0 10p
@@ -46,6 +47,11 @@ cinn inn 0 10p
 
 * COMPARATOR
 xdut inp inn phi2 trim4 trim3 trim2 trim1 trim0 qp qn vdd 0 comparator
+
+* ROUTES BETWEEN THE BLOCKS, AS IN THE TOP NETLIST
+cw_phi2 phi2 0 30f
+cw_qp qp 0 10f
+cw_qn qn 0 10f
 .save v(phi2) v(qp) v(qn) v(inp) v(inn)
 .end
 """
@@ -58,8 +64,9 @@ class ComparatorBench:
         self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
         self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
         deck = self.folder / "comparator_bench.sp"
+        common = float(os.environ.get("SIGNOFF_VCM", "0.6"))
         deck.write_text(DECK.format(header=header or os.environ["SIGNOFF_HEADER"],
-                                    netlist=netlist or os.environ["SIGNOFF_NETLIST"]))
+                                    netlist=netlist or os.environ["SIGNOFF_NETLIST"], common=common))
         self.log = open(self.folder / "ngspice.log", "w")
         self.spice = Ngspice(log=self.log)
         self.spice.command(f"source {deck}")

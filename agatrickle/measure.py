@@ -163,6 +163,100 @@ def boot_cycles(times, boots, samples, share=0.95):
     return latest
 
 
+# LOOP PARAMETERS
+def cycle_rows(times, v1p, v1n, qp, vin, vfb, first, period, count, vdd, bit_after):
+    """Regression rows of one step run, one a cycle.
+
+    v1 is sampled at first + k * period, the same phase every cycle, so charge that SW_IN
+    takes at closing and returns at opening cancels within a row. The decision of cycle k
+    is read from qp at bit_after past the k-th sample, inside phi1; qp high subtracts vfb.
+    Returns (v1 before, vin, feedback, change of v1) for k = 0 .. count - 1.
+    """
+    if count < 1 or period <= 0 or vdd <= 0 or vfb <= 0:
+        raise ValueError("count, period, vdd and vfb must be positive")
+
+    def differential(time):
+        return value_at(times, v1p, time) - value_at(times, v1n, time)
+
+    rows = []
+    for k in range(count):
+        start = first + k * period
+        level = value_at(times, qp, start + bit_after) / vdd
+        if 0.2 < level < 0.8:
+            raise TraceError(f"qp at {start + bit_after:.4g} s is {level:.0%} of vdd, no decision")
+        feedback = vfb if level >= 0.8 else -vfb
+        before = differential(start)
+        rows.append((before, vin, feedback, differential(start + period) - before))
+    return rows
+
+
+def _solve(matrix, vector):
+    """Gauss-Jordan with partial pivoting. A singular system raises."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    scale = max(abs(value) for row in rows for value in row[:size]) or 1.0
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-12 * scale:
+            raise TraceError("the step runs do not separate the loop parameters")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def fit_loop(rows):
+    """Least-squares fit of v1[n] - v1[n-1] = (beta - 1) v1[n-1] + a_in vin - a_fb vfb + c.
+
+    Returns a dict of a_in, a_fb, beta and c with the standard error of c and the rms
+    residual. The rows must hold two preloads of v1, two inputs and both decisions.
+    """
+    if len(rows) < 6:
+        raise TraceError(f"{len(rows)} cycles are too few for four parameters")
+    regressors = [(before, vin, -feedback, 1.0) for before, vin, feedback, _ in rows]
+    changes = [change for *_, change in rows]
+    normal = [[sum(x[i] * x[j] for x in regressors) for j in range(4)] for i in range(4)]
+    right = [sum(x[i] * y for x, y in zip(regressors, changes)) for i in range(4)]
+    leak, a_in, a_fb, c = _solve(normal, right)
+    residuals = [y - sum(b * v for b, v in zip((leak, a_in, a_fb, c), x)) for x, y in zip(regressors, changes)]
+    variance = sum(r * r for r in residuals) / (len(rows) - 4)
+    unit = _solve(normal, [0.0, 0.0, 0.0, 1.0])
+    return {"a_in": a_in, "a_fb": a_fb, "beta": 1.0 + leak, "c": c,
+            "c_error": math.sqrt(max(variance * unit[3], 0.0)),
+            "residual": math.sqrt(sum(r * r for r in residuals) / len(rows))}
+
+
+# COMMON MODE IN THE LOOP
+def common_mode(times, traces, first, period, count, track_before, phase_before):
+    """Common modes of the C_SH bottoms, the C_SH tops and v1, cycle by cycle.
+
+    Cycle k starts when phi1 rises at first + k * period. The bottoms are read track_before
+    ahead of that rise, at the end of track, and the tops and v1 phase_before ahead of the
+    next phi1 fall, at the end of integration. The bottoms are referred to the reference
+    midpoint read at the same instant. Returns (lowest, highest) of each, in volts.
+    """
+    if count < 1 or period <= 0:
+        raise ValueError("count and period must be positive")
+    falls = [t for t in crossings(times, traces["phi1"], 0.5 * max(traces["phi1"]), rising=False) if t > first]
+    if len(falls) < count:
+        raise TraceError(f"only {len(falls)} integration phases after {first:.4g} s, {count} needed")
+
+    def mean(first_name, second_name, time):
+        return (value_at(times, traces[first_name], time) + value_at(times, traces[second_name], time)) / 2
+
+    bottoms, tops, integrators = [], [], []
+    for k in range(count):
+        track = first + k * period - track_before
+        bottoms.append(mean("bp", "bn", track) - mean("vrefp", "vrefn", track))
+        end = falls[k] - phase_before
+        tops.append(mean("shp", "shn", end))
+        integrators.append(mean("v1p", "v1n", end))
+    return {name: (min(values), max(values)) for name, values in
+            (("bottom", bottoms), ("top", tops), ("v1", integrators))}
+
+
 # COMMAND LINE
 def _path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", ""), name)
@@ -217,6 +311,47 @@ def _power(args):
     print(f"total_uw = {supply + reference:.3f}")
 
 
+def _vfb(args):
+    if args.vfb is not None:
+        return args.vfb
+    return float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+
+
+def _step(args):
+    vdd, vfb = _vdd(args), _vfb(args)
+    first, period = args.first_ns * 1e-9, args.period_ns * 1e-9
+    rows = []
+    for run in args.runs:
+        trace, _, vin = run.rpartition("=")
+        if not trace:
+            raise ValueError(f"a run is TRACE=VIN, not {run!r}")
+        times, traces = read_traces(_path(trace), ["phi1", "v1p", "v1n", "qp"])
+        rows += cycle_rows(times, traces["v1p"], traces["v1n"], traces["qp"], float(vin), vfb,
+                           first, period, args.count, vdd, args.bit_ns * 1e-9)
+    worst = 0.0
+    for trace in args.hold:
+        times, traces = read_traces(_path(trace), ["phi1", "v1p", "v1n", "qp"])
+        drift, _, _ = hold_drift(times, traces["phi1"], traces["v1p"], traces["v1n"], vdd, first, args.count)
+        worst = max(worst, drift)
+    fit = fit_loop(rows)
+    figures = [("a_in", f"{fit['a_in']:.7f}"), ("a_fb", f"{fit['a_fb']:.7f}"), ("beta", f"{fit['beta']:.7f}"),
+               ("gain_ratio", f"{fit['a_in'] / fit['a_fb']:.5f}"), ("c_uv", f"{fit['c'] * 1e6:.3f}"),
+               ("c_error_uv", f"{fit['c_error'] * 1e6:.3f}"), ("loop_offset_mv", f"{fit['c'] / fit['a_in'] * 1e3:.4f}"),
+               ("residual_uv", f"{fit['residual'] * 1e6:.3f}"), ("hold_pct", f"{worst:.4f}")]
+    for name, value in figures:
+        print(f"{args.prefix}{name} = {value}")
+
+
+def _common_mode(args):
+    names = ["phi1", "bp", "bn", "shp", "shn", "v1p", "v1n", "vrefp", "vrefn"]
+    times, traces = read_traces(_path(args.trace), names)
+    found = common_mode(times, traces, args.first_ns * 1e-9, args.period_ns * 1e-9, args.count,
+                        args.track_ns * 1e-9, args.phase_ns * 1e-9)
+    for name, (low, high) in found.items():
+        print(f"{name}_cm_low_mv = {low * 1e3:.3f}")
+        print(f"{name}_cm_high_mv = {high * 1e3:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
@@ -249,6 +384,26 @@ def main(argv=None):
     power.add_argument("--period-ns", type=float, default=10.0)
     power.add_argument("--cycles", type=int, default=48)
     power.set_defaults(run=_power)
+
+    step = commands.add_parser("step", help="loop parameters and hold drift of the step runs")
+    step.add_argument("runs", nargs="+", metavar="TRACE=VIN")
+    step.add_argument("--first-ns", type=float, required=True)
+    step.add_argument("--period-ns", type=float, default=10.0)
+    step.add_argument("--count", type=int, required=True)
+    step.add_argument("--bit-ns", type=float, default=3.0)
+    step.add_argument("--hold", action="append", required=True, metavar="TRACE", help="a run whose holds give hold_pct; may repeat")
+    step.add_argument("--vfb", type=float, default=None, help="default: $SIGNOFF_VREFP - $SIGNOFF_VREFN")
+    step.add_argument("--prefix", default="", help="put before every printed name")
+    step.set_defaults(run=_step)
+
+    common = commands.add_parser("common-mode", help="common modes of the C_SH plates and v1 in the loop")
+    common.add_argument("trace")
+    common.add_argument("--first-ns", type=float, required=True, help="first phi1 rise")
+    common.add_argument("--period-ns", type=float, default=10.0)
+    common.add_argument("--count", type=int, default=256)
+    common.add_argument("--track-ns", type=float, default=0.5)
+    common.add_argument("--phase-ns", type=float, default=0.1)
+    common.set_defaults(run=_common_mode)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -27,6 +27,19 @@ xqnp qn qn_source vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u
 
 xdut clk rst_n qp qn phi1 phi1b phi2 phi2d eq pre fbp fbn dout vdd_dut 0 clockgen
 
+* ROUTES ACROSS THE MIM FIELD, AS IN THE TOP NETLIST
+cw_phi1 phi1 0 30f
+cw_phi1b phi1b 0 30f
+cw_phi2 phi2 0 30f
+cw_phi2d phi2d 0 30f
+cw_eq eq 0 30f
+cw_fbp fbp 0 30f
+cw_fbn fbn 0 30f
+cw_pre pre 0 10f
+cw_dout dout 0 10f
+cw_qp qp 0 10f
+cw_qn qn 0 10f
+
 * PHI1 AND PHI1B LOADS, SW_IN HALVES
 xlsw1 mid phi1 mid 0 sg13_lv_nmos w=20u l=0.13u
 xlsw2 mid phi1 mid 0 sg13_lv_nmos w=20u l=0.13u

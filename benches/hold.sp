@@ -6,7 +6,7 @@ Agatrickle hold drift at zero input
 .control
 option reltol=1e-5
 save v(xdut.phi1) v(xdut.v1p) v(xdut.v1n)
-tran 1n 575n 330n
+tran 1n 315n 170n
 wrdata hold.txt v(xdut.phi1) v(xdut.v1p) v(xdut.v1n)
 .endc
 .end

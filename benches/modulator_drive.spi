@@ -20,13 +20,13 @@ vinn_source inn_source 0 pwl(0 0 2n {vcm-vin/2})
 rinn inn_source vinn 50
 
 * CLOCK AND PRESET
-* clk rises at 5 ns + k * 10 ns. rst_n is released mid clk low after 32 cycles.
+* clk rises at 5 ns + k * 10 ns. rst_n is released mid clk low after 16 cycles.
 * The clock generator re-times the release to the next clk fall, so the first
-* integration phase starts at 335 ns and dout holds the first counted decision
-* from the clk rise at 345 ns on.
+* integration phase starts at 175 ns and dout holds the first counted decision
+* from the clk rise at 185 ns on.
 vclk_source clk_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclk clk_source clk 50
-vrst_source rst_source 0 pwl(0 0 322.5n 0 322.55n {vdd})
+vrst_source rst_source 0 pwl(0 0 162.5n 0 162.55n {vdd})
 rrst rst_source rst_n 50
 
 * trim code 0

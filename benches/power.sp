@@ -4,7 +4,7 @@ Agatrickle power from supply and references
 
 .control
 save v(vdd) i(vsupply) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source)
-tran 1n 820n 330n
+tran 1n 660n 170n
 wrdata power.txt v(vdd) i(vsupply) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source)
 .endc
 .end

@@ -6,7 +6,7 @@ Agatrickle start-up from the supply ramp
 * before clk falls, and v1 at the release of rst_n.
 .control
 save v(xdut.xsampler.bsp_hi) v(xdut.xsampler.bsp_lo) v(xdut.xsampler.bsn_hi) v(xdut.xsampler.bsn_lo) v(xdut.v1p) v(xdut.v1n)
-tran 1n 325n
+tran 1n 165n
 let bsp = v(xdut.xsampler.bsp_hi) - v(xdut.xsampler.bsp_lo)
 let bsn = v(xdut.xsampler.bsn_hi) - v(xdut.xsampler.bsn_lo)
 wrdata startup.txt bsp bsn v(xdut.v1p) v(xdut.v1n)

@@ -5,7 +5,7 @@ Agatrickle whole modulator at a DC input
 * Without a maximum step the run stops at a clk edge with a time step too small at vdd.
 .control
 save v(dout)
-tran 10n 2905n 340n 0.1n
+tran 10n 2745n 180n 0.1n
 wrdata dout.txt v(dout)
 .endc
 .end

@@ -7,7 +7,7 @@ Agatrickle whole modulator at a DC input, reltol 1e-5
 .control
 option reltol=1e-5
 save v(dout)
-tran 10n 2905n 340n 0.1n
+tran 10n 2745n 180n 0.1n
 wrdata dout.txt v(dout)
 .endc
 .end

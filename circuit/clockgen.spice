@@ -65,15 +65,23 @@ xp1np3 phi1_req_n phi2d_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp1rn phi1_req phi1_req_n vss vss sg13_lv_nmos w=1u l=0.13u   ; fanout about 3
 xp1rp phi1_req phi1_req_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 
+* PHI1 START DELAY
+* The feedback plates start to move only as the phi1 request goes out, so phi1 waits for
+* them. The two skewed inverters delay only the start of phi1, not its end.
+xp1sd1n phi1_start phi1_req_n vss vss sg13_lv_nmos w=1u l=0.13u   ; fast reset at the clk fall
+xp1sd1p phi1_start phi1_req_n vdd vdd sg13_lv_pmos w=0.3u l=0.2u   ; slow rise, sets the delay
+xp1sd2n phi1_start_n phi1_start vss vss sg13_lv_nmos w=1u l=0.13u   ; sharp edge for the eq lead
+xp1sd2p phi1_start_n phi1_start vdd vdd sg13_lv_pmos w=2u l=0.13u
+
 * EQ
 * eq closes only once phi1b is back high, so it never overlaps either half of SW_IN.
 * eq and phi1 both start from eq_n, and the weak eq pull-down sets how far eq leads phi1.
 * A change in the eq or phi1 load moves that lead, so rerun the clocks bench after one.
-xeqna1 eq_n phi1_req_n eq_stack vss sg13_lv_nmos w=3u l=0.13u   ; eq rise, on the gap path
+xeqna1 eq_n phi1_start_n eq_stack vss sg13_lv_nmos w=3u l=0.13u   ; eq rise, on the gap path
 xeqna2 eq_stack phi1b vss vss sg13_lv_nmos w=3u l=0.13u
-xeqnp1 eq_n phi1_req_n vdd vdd sg13_lv_pmos w=4u l=0.13u   ; 25 fF, starts phi1
+xeqnp1 eq_n phi1_start_n vdd vdd sg13_lv_pmos w=4u l=0.13u   ; 25 fF, starts phi1
 xeqnp2 eq_n phi1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xeqn eq eq_n vss vss sg13_lv_nmos w=2u l=0.13u   ; sets the eq lead
+xeqn eq eq_n vss vss sg13_lv_nmos w=3u l=0.13u   ; sets the eq lead
 xeqp eq eq_n vdd vdd sg13_lv_pmos w=3u l=0.13u   ; 40 fF, off the gap path
 xeqfn eq_fast eq_n vss vss sg13_lv_nmos w=1u l=0.13u   ; unloaded copy of eq for phi2
 xeqfp eq_fast eq_n vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -129,17 +137,5 @@ xdskn dout_q_n clkb dout_slave_n vss sg13_lv_nmos w=0.5u l=0.13u
 xdskp dout_q_n clkbuf dout_slave_n vdd sg13_lv_pmos w=0.5u l=0.13u
 xdoutn dout dout_q_n vss vss sg13_lv_nmos w=1u l=0.13u   ; 20 fF to the decimator
 xdoutp dout dout_q_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* WIRE LOADS
-* Every clock net crosses the MIM field.
-cw_phi1 phi1 vss 30f
-cw_phi1b phi1b vss 30f
-cw_phi2 phi2 vss 30f
-cw_phi2d phi2d vss 30f
-cw_eq eq vss 30f
-cw_fbp fbp vss 30f
-cw_fbn fbn vss 30f
-cw_pre pre vss 10f   ; to the core edge
-cw_dout dout vss 10f
 
 .ends clockgen

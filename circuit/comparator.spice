@@ -116,9 +116,4 @@ xplaten0p platen0 enablen0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; holds the plat
 xplaten0n platen0 enablen0 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the plate
 xunitn0 platen0 drainn platen0 vss sg13_lv_nmos w=0.75u l=0.13u  ; unit, 1.6 mV at slow and 27 C
 
-* WIRES
-cw_qp qp vss 10f  ; to the clock generator
-cw_qn qn vss 10f  ; to the clock generator
-cw_drainp drainp vss 2f  ; half of the trim array
-cw_drainn drainn vss 2f  ; half of the trim array
 .ends comparator

@@ -19,15 +19,24 @@ xswpp xp phi1b v1p vdd sg13_lv_pmos w=20u l=0.13u
 xswnn xn phi1 v1n vss sg13_lv_nmos w=20u l=0.13u
 xswnp xn phi1b v1n vdd sg13_lv_pmos w=20u l=0.13u
 
-* INTEGRATION CAPACITOR C1, 4 x 2.5 PF A SIDE
-xc1p1 v1p vss cap_cmim w=40.8u l=40.8u   ; 2.5 pF at 1.5 fF/um2
-xc1p2 v1p vss cap_cmim w=40.8u l=40.8u
-xc1p3 v1p vss cap_cmim w=40.8u l=40.8u
-xc1p4 v1p vss cap_cmim w=40.8u l=40.8u
-xc1n1 v1n vss cap_cmim w=40.8u l=40.8u
-xc1n2 v1n vss cap_cmim w=40.8u l=40.8u
-xc1n3 v1n vss cap_cmim w=40.8u l=40.8u
-xc1n4 v1n vss cap_cmim w=40.8u l=40.8u
+* INTEGRATION CAPACITOR C1, 8 x 1.25 PF A SIDE
+* Magic's MIM generator stops at 30 um a side, so the units are 28.8 um squares.
+xc1p1 v1p vss cap_cmim w=28.8u l=28.8u   ; 1.24 pF at 1.5 fF/um2
+xc1p2 v1p vss cap_cmim w=28.8u l=28.8u
+xc1p3 v1p vss cap_cmim w=28.8u l=28.8u
+xc1p4 v1p vss cap_cmim w=28.8u l=28.8u
+xc1p5 v1p vss cap_cmim w=28.8u l=28.8u
+xc1p6 v1p vss cap_cmim w=28.8u l=28.8u
+xc1p7 v1p vss cap_cmim w=28.8u l=28.8u
+xc1p8 v1p vss cap_cmim w=28.8u l=28.8u
+xc1n1 v1n vss cap_cmim w=28.8u l=28.8u
+xc1n2 v1n vss cap_cmim w=28.8u l=28.8u
+xc1n3 v1n vss cap_cmim w=28.8u l=28.8u
+xc1n4 v1n vss cap_cmim w=28.8u l=28.8u
+xc1n5 v1n vss cap_cmim w=28.8u l=28.8u
+xc1n6 v1n vss cap_cmim w=28.8u l=28.8u
+xc1n7 v1n vss cap_cmim w=28.8u l=28.8u
+xc1n8 v1n vss cap_cmim w=28.8u l=28.8u
 
 * JUNCTION AND TAP EQUALISERS
 * The resistor taps hold about 5 fF a side. Left to follow the tracking C_SH tops in hold,
@@ -62,12 +71,5 @@ xtxpn mid pre xp vss sg13_lv_nmos w=1u l=0.13u   ; x carries femtofarads only
 xtxpp mid preb xp vdd sg13_lv_pmos w=1u l=0.13u
 xtxnn mid pre xn vss sg13_lv_nmos w=1u l=0.13u
 xtxnp mid preb xn vdd sg13_lv_pmos w=1u l=0.13u
-
-* WIRE LOADS
-cw_xp xp vss 3f   ; rhigh end to SW_IN
-cw_xn xn vss 3f
-cw_v1p v1p vss 30f   ; C1 array to comparator
-cw_v1n v1n vss 30f
-cw_mid mid vss 10f
 
 .ends integrator

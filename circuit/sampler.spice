@@ -13,8 +13,8 @@ xcsn4 shn bn cap_cmim w=40.8u l=40.8u
 * LOCAL CLOCK INVERTERS
 xphi2d_inv_n phi2db phi2d vss vss sg13_lv_nmos w=1u l=0.13u   ; boot gates and compensation caps
 xphi2d_inv_p phi2db phi2d vdd vdd sg13_lv_pmos w=2u l=0.13u
-xphi2_inv_n phi2b phi2 vss vss sg13_lv_nmos w=1u l=0.13u      ; short gate pulldowns only
-xphi2_inv_p phi2b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xphi2_inv_n phi2b phi2 vss vss sg13_lv_nmos w=2u l=0.13u      ; short pulldowns and anchor gates
+xphi2_inv_p phi2b phi2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * TOP SWITCH, PLUS SIDE
 xsample_p vinp gate_p shp vss sg13_lv_nmos w=20u l=0.13u        ; tau 1.4 ns at slow with the 50 ohm source
@@ -69,6 +69,18 @@ xhold_dn_p bp vrefn vss rhigh w=0.5u l=338u
 xhold_up_n vrefp bn vss rhigh w=0.5u l=338u
 xhold_dn_n bn vrefn vss rhigh w=0.5u l=338u
 
+* BOTTOM ANCHOR IN TRACK
+* The strings alone left the bottom common mode 55 mV off the midpoint at zero input (tt), because
+* switch charge a cycle beats their 250 kohm. In track the shorted bottoms now also meet a 10 kohm
+* midpoint, held by 1 pF between cycles. Both plates have their own gate, so the two inject alike.
+xanchor_up vrefp anchor vss rhigh w=1u l=14u                    ; 20 kohm a leg, 16 uW from the references
+xanchor_dn anchor vrefn vss rhigh w=1u l=14u
+xanchor_cap anchor vss cap_cmim w=25.6u l=25.6u                 ; 0.98 pF, 10 ns with the legs
+xanchor_pn bp phi2 anchor vss sg13_lv_nmos w=2u l=0.13u
+xanchor_pp bp phi2b anchor vdd sg13_lv_pmos w=4u l=0.13u
+xanchor_nn bn phi2 anchor vss sg13_lv_nmos w=2u l=0.13u
+xanchor_np bn phi2b anchor vdd sg13_lv_pmos w=4u l=0.13u
+
 * Each top switch leaves about 20 fC on its floating top at phi2d fall. The next phi1 turns it into
 * bottom-plate charge, and with only the bottom parasitics to restore it the bottom common mode
 * settles about 90 mV high at tt. phi2db couples the opposite charge into each bottom to cancel it.
@@ -107,6 +119,7 @@ cw_shp shp vss 20f            ; top plate route to the integrator
 cw_shn shn vss 20f
 cw_bp bp vss 130f             ; MIM bottom plate over substrate
 cw_bn bn vss 130f
+cw_anchor anchor vss 5f          ; divider to the anchor switches
 cw_bsp_lo bsp_lo vss 16f      ; boot MIM bottom plate
 cw_bsn_lo bsn_lo vss 16f
 cw_gate_p gate_p vss 5f       ; switch gate strap
