@@ -8,13 +8,16 @@ TEMP ?=
 VIN ?=
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := integrator comparator
 
 # An empty VDD or TEMP keeps the corner's own (tt: 1.2 V, 27 C). An empty VIN runs the deck's
 # +0.4 V and, at tt, the -0.6 V run of the negative row beside it. A VIN of its own is still
 # judged against the rows' limits, so a missed row there only means another input.
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: all setup tb mc pytest test pending clean
+.PHONY: all setup tb mc mc-loop crossings layout pex pytest test pending clean
 
 all: test
 
@@ -32,11 +35,52 @@ tb: setup
 mc: setup
 	$(SIGNOFF) sim $(CONFIG) trim --corner slow --at temp=27 --samples 40
 
+# LOOP OFFSET UNDER MISMATCH
+# Eight samples of the step bench at slow, then the first two again with both tolerances
+# in one process, so that reltol 1e-5 and 1e-6 see the same draw.
+mc-loop: setup
+	$(SIGNOFF) sim $(CONFIG) step --corner slow --samples 8
+	$(SIGNOFF) sim $(CONFIG) step_fine --corner slow --samples 2
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+# Each run has its own folder under build/crossings, so they can run side by side.
+CROSSINGS := slow:temp=85 fast:vdd=1.08 fast:temp=-20 ss_bcs: ff_wcs:
+CROSSING_BENCHES := clocks sampling step hold resolve
+JOBS ?= 4
+
+crossings: setup
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
+	xargs -P $(JOBS) -L 1 sh -c 'corner=$${1%%:*}; at=$${1#*:}; name=$$0-$$corner$${at:+-$$at}; \
+		$(SIGNOFF) sim runs/crossings.toml $$0 --corner $$corner $${at:+--at $$at} --out build/crossings/$$name \
+		> build/crossings/$$name.log 2>&1 || { echo "$$name failed"; exit 255; }'
+	@grep -h "^[a-z_]* [a-z_0-9]*:" build/crossings/*.log
+
+# DRAWN CORE
+# Magic runs each script in build/layout and writes CELL.gds there. Magic leaves EXTBlock and nSD
+# out of rhigh, so the integrator's GDS gets them from a KLayout step.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/layout/integrator.gds: layout/integrator.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $@
+
+# EXTRACTED CORE, EACH DRAWN CELL ON ITS OWN ROW
+pex: layout
+	@status=0; for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || status=1; done; exit $$status
+
 # TESTS AND SIGN-OFF
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-test: pytest
+test: pytest layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -111,3 +111,135 @@ hand estimates, not simulations.
        clocks bench measures at fast and slow.
      - clocks bench (clk_to_dout_min_ps, clk_to_dout_max_ps); decimator
        rows, pending.
+
+Review of the first landing
+---------------------------
+
+The first landing was read against the requirements with two extra tb runs
+that saved the loop nodes, and the plan was then reviewed again. Figures below
+name the schematic or the extracted layout and the bench that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L1, V1
+     - The C_SH bottoms float in track, so only switch charge against the
+       1 MΩ strings sets their common mode, and full scale was never read.
+     - moderate
+     - The common_mode bench read the bottoms 55 mV low at tt and 0 V, and
+       54 mV high at slow and ±0.8 V (schematic). The bottoms are now anchored
+       in track to a 2 × 20 kΩ midpoint with 1 pF. The bottoms still read
+       −32 mV (tt, 0 V), −40 mV (slow, 0 V) and +28 mV (slow, ±0.8 V), and v1
+       stays within 587.6 to 616.6 mV over 256 cycles. A stronger anchor
+       costs reference power that the power row does not leave (237.6 µW of
+       250 at tt). Open in signoff/pending.
+     - common_mode bench at three inputs and three corners; resolve at
+       587 mV (1.144 ns) and 617 mV (1.087 ns), slow, −20 °C, schematic.
+   * - L2, V2
+     - A patch to a drawn cell's schematic no longer reaches the simulation,
+       and a copy may keep the GDS built before the patch.
+     - serious
+     - Both faults on the integrator patch what the extraction sees and
+       rebuild with make layout. Moving R after SW_IN reads hold_drift
+       6.21 % at slow against 0.21 % clean (hold bench, extracted integrator,
+       on a patched copy).
+     - [[fault]] resistor_after_switch (spec:hold_drift) and
+       c1_unit_wrong_side (lvs).
+   * - L3
+     - Route loads between blocks vanish once a block is drawn.
+     - moderate
+     - The route estimates (v1, qp, qn and the clock nets) are in the top
+       netlist, and the clocks, comparator and step benches carry the same.
+     - tb, hold, power on the extracted core.
+   * - L4
+     - Magic's MIM generator refuses sides over 30 µm.
+     - serious for layout
+     - C1 is eight 28.8 µm units a side, in the schematic and the layout.
+     - LVS of the integrator.
+   * - L5
+     - The comparator noise was not estimated.
+     - moderate
+     - The noise bench estimates 410 µV (tt), 302 µV (slow) and 555 µV (fast)
+       a decision from .noise at the evaluation operating point (schematic).
+       It is an estimate, inside the 0.5 mV budget at slow.
+     - noise bench; the model, pending.
+   * - L6
+     - The feedback is integrated for less time than the input.
+     - moderate
+     - The step bench read a_in/a_fb = 1.037 at tt and 1.050 at slow. phi1
+       now starts after the feedback plates (Design failures, Integrator).
+       The step bench reads 1.014, 1.020 and 1.009 on the schematic and
+       1.007, 0.997 and 1.006 on the extracted integrator (tt, slow, fast).
+       The phi1 rise gap is 0.48 ns at tt and 0.73 ns at slow, so its budget
+       is now set by T1 alone (≥ 4.6 ns, 4.65 ns at slow).
+     - step bench at every corner and crossing; clocks bench.
+   * - V3
+     - CI time was about twice the first count.
+     - serious
+     - Presets are 16 cycles in every whole-modulator bench, and hold
+       measures 12 cycles. The loop-offset mismatch run is make mc-loop.
+     - the CI log.
+   * - V4
+     - The hold window cannot measure the loop's fixed charge.
+     - moderate
+     - The step bench fits c from whole-cycle samples over two mirror pairs
+       of runs. The nominal fit at tt reads −0.28 ± 0.13 µV at reltol 1e-5
+       and −0.30 ± 0.12 µV at 1e-6, so what is left is not the tolerance. It
+       is 0.1 mV of loop offset. Under mismatch (make mc-loop, 8 samples,
+       slow, extracted integrator) c runs from −6.2 to +5.9 µV and c/α from
+       −4.1 to +3.9 mV, against a 2 µV budget. The trim must cover it. The
+       repeat of a mismatch sample at 1e-6 was started and stopped
+       unfinished, so it is not recorded.
+     - make mc-loop; step_fine bench.
+   * - V5
+     - The trim range may not hold the comparator's 3σ plus the loop offset.
+     - moderate
+     - On the extracted comparator the codes ±15 reached only ±13.6 mV at
+       slow and 27 °C, against 15.8 mV (3σ) plus 4.1 mV. A first attempt
+       with units 1.5 times larger reached 16.2 mV and was taken back (Design
+       failures, Comparator). Open in signoff/pending.
+     - resolve at slow, 27 °C (threshold_plus15_mv); trimmed_offset.
+   * - V6
+     - An α row has no margin.
+     - moderate
+     - The integrator's own row is its hold drift in the step bench: 0.15 %
+       (slow), 0.34 % (tt), 0.47 % (fast), extracted.
+     - signoff/integrator.toml, hold_pct.
+   * - V7
+     - The crossings missed the integrator's worst hold case.
+     - moderate
+     - ff MOS with wcs passives at 1.32 V and −20 °C reads hold 0.32 % on the
+       extracted integrator.
+     - doc/crossings.rst.
+   * - V8
+     - The SNDR figures do not follow from the linear formula.
+     - refuted in part
+     - No change here. The model's sndr bench is to read it.
+     - peak_sndr, pending.
+
+Budgets set again
+-----------------
+
+- phi1 rise gap. It now comes from the start delay and is bounded by T1
+  alone, 4.6 ns at least (4.65 ns at slow, clocks bench).
+- Sampler power. The sampler draws 57 to 94 µW from the supply and 37 to 57 µW
+  from the references over corners and crossings (sampling bench), with the
+  anchor's 16 µW. What binds is the power row, 237.6 µW at tt (power bench,
+  schematic sampler).
+- Sampler preset residue. The bottoms are left 1.5 to 7.2 mV off 0.6 V, alike
+  on both plates. The anchor takes that common mode to the loop's own within
+  about 60 cycles (common_mode bench), and the loop does not see it
+  differentially.
+- SW_IN resistance at slow. The step fit over ±100 mV preloads and ±0.4 V
+  inputs at slow leaves a 2 µV rms residual on a 1.5 mV step (extracted), so
+  the switch's change over that swing stays inside the fit. Its mean only
+  lowers α, which the model takes from the fit. α itself is below its budget
+  at slow (alpha_low in signoff/pending).
+- Fixed charge at fast. The step bench reads c = −0.80 ± 0.17 µV at fast on
+  the extracted integrator, inside 2 µV.

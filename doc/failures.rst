@@ -34,9 +34,18 @@ The feedback plates moved after SW_IN had closed
    phi1_req_n (see the feedback entry under Integrator).
 
 The phi1 rise gap is 0.42 ns at the slow corner
-   The earlier feedback gates load phi1_req_n, so phi1 now rises 0.416 ns after
-   phi2d falls at slow (clocks bench), against a 0.15 to 0.4 ns budget. T1 is
-   still 4.98 ns, above its 4.6 ns budget. Open.
+   The earlier feedback gates load phi1_req_n, so phi1 rose 0.416 ns after
+   phi2d fell at slow (clocks bench), against a 0.15 to 0.4 ns budget. The
+   phi1 start delay under Integrator below then widened the gap on purpose,
+   and the gap budget was set again against T1 (doc/design_review.rst, L6).
+
+The start delay left eq barely ahead of phi1
+   The first phi1 start delay had weak devices in both of its inverters. Its
+   slow edge reached eq and phi1 together, and eq opened only 0.4 ps (fast)
+   to 2.9 ps (slow) before phi1 rose (clocks bench, schematic). The second
+   inverter now has a sharp edge, the first alone sets the delay, and the eq
+   pull-down is 3 µm. The clocks bench reads an eq lead of 17 ps (fast),
+   23 ps (tt) and 34 ps (slow).
 
 Bench traps in the clocks deck
    A ``>`` inside an ngspice control-block expression was read as an output
@@ -69,6 +78,18 @@ The preset left the bottom plates off 0.6 V
    between the PMOS and the NMOS end. The PMOS is now 2.8 times the NMOS width,
    and the sampling bench reads 1.7 to 5.6 mV left over the corners, against a
    1 mV target. Open.
+
+The bottom common mode left its window in the loop
+   The common_mode bench (256 cycles at +0.8 V, 0 V and −0.8 V at each
+   corner, schematic) read the bottoms in track 55 mV low at tt and 0 V and
+   54 mV high at slow at ±0.8 V. In track the tops are held by the source,
+   so the bottoms' common mode sits on the whole 2 × 10 pF and keeps every
+   bit of switch charge. The bottoms now meet a 2 × 20 kΩ midpoint with 1 pF
+   through a transmission gate each, in track only. The same runs then read
+   −32 mV (tt, 0 V), −40 mV (slow, 0 V) and +28 mV (slow, ±0.8 V), and v1
+   stays within 587.6 to 616.6 mV. The remaining miss is open. A stiffer
+   midpoint costs reference power, and the power row reads 237.6 µW of 250
+   at tt with this one (power bench, schematic).
 
 Sampler and reference power over budget
    The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 58 to
@@ -105,6 +126,30 @@ The feedback came out 8 % weaker than the input
    saved. With the feedback NOR gates widened to 10 µm the CI run reads 194
    and 30 (0.758 and 0.117), a gain about 2.5 % high.
 
+The feedback was still 3.7 % weaker than the input
+   The step bench, the first with the feedback bits forced and v1 preloaded,
+   read a_in/a_fb = 1.037 at tt and 1.050 at slow (first step runs,
+   schematic, with the v1 preload of the slow runs partly lost as described
+   below). Its waveforms at tt showed the C_SH bottoms reaching half their
+   swing 70 ps after phi1 rose and settling with a tail of about 0.3 ns, so
+   the feedback was integrated over 97.2 % of the time that the input was.
+   fbp and fbn already start as early as the logic allows, two gates ahead
+   of phi1, so phi1 now waits for the plates. Two skewed inverters in front
+   of the eq_n gate delay only the start of phi1 (and of the eq opening).
+   The step bench reads 1.014 at tt, 1.020 at slow and 1.009 at fast on the
+   schematic, and 1.007, 0.997 and 1.006 on the extracted integrator, within
+   the ±3 % budget. The price is T1, now 4.65 ns at slow
+   and 4.77 ns at tt (clocks bench), against its 4.6 ns budget. The part
+   that is left, about 1 %, is the top-plate capacitance against C_SH, which
+   the bottom-plate feedback sees and the input does not.
+
+The loop leaks three times faster than α
+   The step bench fits β = 0.9905 at tt where 1 − α would be 0.9971. At
+   SW_IN closing v1 loses 0.65 % of itself to the junction x and the SW_IN
+   channel, whose differential charge eq and the tap equalisers clear in
+   every hold (about 65 fF against 10 pF). The leak is the price of the R1
+   equalisers. It is kept, and the model takes β from the step bench.
+
 The preset left v1 at 583 mV
    The gated divider's PMOS (4 µm) dropped 114 mV and its NMOS (2 µm) 80 mV,
    so the midpoint sat 17 mV low, read on the startup bench at tt. The PMOS is
@@ -124,6 +169,21 @@ The comparator kept its last decision against a 10 mV input
    The SR-latch NAND gates loaded the latch nodes directly, and their gate
    capacitance followed the stored state. Two inverters a side now keep the SR
    latch away from the regenerating nodes.
+
+The drawn trim reached only ±13.6 mV
+   The drawn comparator carries 6.4 fF of wiring on each drain node against
+   the 2 fF estimate, so the same trim units moved the threshold less. The
+   resolve bench at slow and 27 °C read ±13.6 mV at codes ±15 on the
+   extraction, against 15.8 mV of untrimmed 3σ plus 4.1 mV of loop offset
+   (make mc-loop). Units 1.5 times larger, in the schematic and the layout
+   together, raised the code ±15 thresholds only to 16.2 mV as the bench
+   measures them (17.3 mV settled). They also broke the resolve bench. Its
+   first evaluation comes 0.8 ns after the trim ramps, before the heavier
+   drain node is precharged, so the threshold it finds there lies 1.1 to
+   1.4 mV under that of the second evaluation, and a 1 mV overdrive no
+   longer flips the latch (85 °C, code 15). That attempt was taken back.
+   Open: the bench must find its thresholds on a settled evaluation before
+   the units can grow.
 
 The trim array had 1.2 mV of offset at code 0
    A NAND drove each trim plate, so the impedance seen from the drain node
@@ -147,3 +207,30 @@ The whole-modulator transient stopped with a too-small time step
    0.1 ns maximum step and the configuration sets rshunt and gmin for every
    bench. The shunts add 0.6 pA a node, well under the leakage in the hold
    budget.
+
+Benches
+-------
+
+The step bench lost its v1 preload in the supply ramp
+   The first step deck ramped the supply with v1 preloaded through .ic.
+   While vdd was below v1, every PMOS whose gate still sat at 0 V conducted
+   from the preloaded node, the preset ties among them. v1 kept 79 % of its
+   100 mV at tt, 60 % at fast and none at slow in two of the four runs. The
+   deck now starts with the supply, references and input up, takes its
+   operating point with the preload held, and keeps rst_n high. The preload
+   then holds to 0.1 mV.
+
+reset restores the deck's own options
+   ngspice reloads the netlist at reset, and with it the .option line that
+   signoff writes (reltol = 1e-4). An ``option reltol=1e-5`` given before
+   reset is lost, so the first step runs were at 1e-4. A run of a test
+   circuit showed it (109 time points after reset against 489 before). The
+   step runs now set the tolerance after every reset.
+
+The nominal step fit read c = −1.0 µV
+   The four runs of the fit were not mirror images of one another: every
+   run started its bit pattern with the same decision, and the input run at
+   +0.4 V had no −0.4 V partner. The fit then read c between −0.76 µV and
+   −1.03 µV with a standard error of 0.2 µV. The runs are now two mirror
+   pairs, with v1, the input and the bits negated, so a circuit without
+   mismatch must fit c = 0.

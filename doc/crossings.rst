@@ -1,0 +1,273 @@
+Crossings of the ranges
+=======================
+
+The CI corners pair slow MOS with wcs passives at 1.08 V and −20 °C, and fast
+MOS with bcs passives at 1.32 V and 85 °C. We ran each block's shortest bench
+once more at the five crossings that the ranges also allow. They are run
+outside CI by ``make crossings``, which calls, for each bench and crossing,
+
+::
+
+   signoff sim runs/crossings.toml BENCH --corner CORNER [--at NAME=VALUE] --out build/crossings/NAME
+
+runs/crossings.toml is the models configuration with two more corners, ss_bcs
+and ff_wcs. Its runs are not part of any CI check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner and setting
+   * - ss, 1.08 V, 85 °C, wcs passives (leakage)
+     - ``--corner slow --at temp=85``
+   * - ff, 1.08 V, 85 °C, bcs passives
+     - ``--corner fast --at vdd=1.08``
+   * - ff, 1.32 V, −20 °C, bcs passives
+     - ``--corner fast --at temp=-20``
+   * - ss MOS, bcs passives, 1.08 V, −20 °C
+     - ``--corner ss_bcs``
+   * - ff MOS, wcs passives, 1.32 V, −20 °C (smallest α, largest kick)
+     - ``--corner ff_wcs``
+
+The clock generator, sampler and step runs simulate schematics. The hold runs
+simulate the extracted integrator with the other blocks from their schematics.
+The resolve runs below were made on the comparator's schematic, before the
+comparator was drawn.
+
+Clock generator
+---------------
+
+The clocks bench holds only MOS, so ss_bcs repeats the slow corner and ff_wcs
+the fast corner at −20 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - T1 (ns)
+     - phi1 rise gap (ns)
+     - phi1 fall gap (ns)
+     - eq lead (ps)
+     - phi2d lag (ps)
+     - clk to dout (ps)
+   * - slow, 85 °C
+     - 4.637
+     - 0.744
+     - 0.351
+     - 35.5 to 35.6
+     - 85.0 to 85.7
+     - 404 to 454
+   * - fast, 1.08 V
+     - 4.729
+     - 0.513
+     - 0.229
+     - 24.5 to 24.6
+     - 52.3 to 52.5
+     - 254 to 290
+   * - fast, −20 °C
+     - 4.835
+     - 0.331
+     - 0.148
+     - 16.2 to 16.3
+     - 35.3 to 35.5
+     - 173 to 196
+   * - ss_bcs
+     - 4.647
+     - 0.729
+     - 0.349
+     - 34.3 to 34.5
+     - 86.0 to 86.3
+     - 408 to 455
+   * - ff_wcs
+     - 4.835
+     - 0.331
+     - 0.148
+     - 16.2 to 16.3
+     - 35.3 to 35.5
+     - 173 to 196
+
+Preset and feedback gating were correct in every run (preset_ok = 1,
+fb_ok = 1). T1 stays above its 4.6 ns budget, and eq stays within 50 ps ahead
+of phi1. clk to dout at fast and 1.32 V, −20 °C (173 ps) is 10 ps shorter than
+at the fast CI corner, which the decimator's input timing must take.
+
+Sampler
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - boot cycles
+     - preset residue (mV)
+     - supply (µW)
+     - references (µW)
+     - bottom common mode after the −0.8 V step (mV)
+     - τ (ns)
+     - top swing (V)
+   * - slow, 85 °C
+     - 1
+     - 3.01
+     - 60.1
+     - 52.0
+     - −36.4
+     - 1.457
+     - −0.156 to 1.461
+   * - fast, 1.08 V
+     - 1
+     - 3.30
+     - 61.8
+     - 57.0
+     - 9.6
+     - 1.113
+     - −0.212 to 1.423
+   * - fast, −20 °C
+     - 1
+     - 3.43
+     - 89.4
+     - 48.5
+     - 24.2
+     - 0.859
+     - −0.249 to 1.426
+   * - ss_bcs
+     - 1
+     - 2.04
+     - 56.8
+     - 53.5
+     - −29.0
+     - 1.186
+     - −0.171 to 1.459
+   * - ff_wcs
+     - 1
+     - 7.19
+     - 94.0
+     - 36.5
+     - 24.7
+     - 1.031
+     - −0.251 to 1.427
+
+The sampling τ stays within its 1.5 ns budget. The block's bottom common mode
+after the −0.8 V step leaves ±25 mV at slow and 85 °C and at ss_bcs. The loop's
+own common mode is recorded in doc/design_review.rst (L1).
+
+Integrator
+----------
+
+Step bench (schematic; fitted over the four preload runs, hold from the idle
+run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - a_in
+     - a_fb
+     - a_in/a_fb
+     - β
+     - c (µV)
+     - hold (%)
+   * - slow, 85 °C
+     - 0.002268
+     - 0.002235
+     - 1.015
+     - 0.99080
+     - −0.25 ± 0.15
+     - 0.43
+   * - fast, 1.08 V
+     - 0.004932
+     - 0.004910
+     - 1.005
+     - 0.98699
+     - −0.40 ± 0.25
+     - 0.67
+   * - fast, −20 °C
+     - 0.003916
+     - 0.003882
+     - 1.009
+     - 0.98978
+     - −0.37 ± 0.09
+     - 0.41
+   * - ss_bcs
+     - 0.003619
+     - 0.003602
+     - 1.005
+     - 0.98928
+     - −0.39 ± 1.54
+     - 0.18
+   * - ff_wcs
+     - 0.001830
+     - 0.001803
+     - 1.015
+     - 0.99298
+     - −0.17 ± 0.06
+     - 0.40
+
+The gain ratio stays inside its ±3 % budget at every crossing. At ss_bcs one
+cycle fits badly (rms residual 10.2 µV against about 1 µV elsewhere), which
+widens the error on c there.
+
+Hold bench (whole modulator at 0 V, extracted integrator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - drift (% of the step)
+     - fixed drift (µV a cycle)
+     - v1 common mode (mV)
+   * - slow, 85 °C
+     - 1.25
+     - 0.93
+     - 618.5
+   * - fast, 1.08 V
+     - 1.12
+     - −1.78
+     - 636.4
+   * - fast, −20 °C
+     - 0.27
+     - −0.28
+     - 595.2
+   * - ss_bcs
+     - 1.03
+     - 2.81
+     - 650.8
+   * - ff_wcs
+     - 0.32
+     - −0.40
+     - 589.5
+
+hold_drift holds with a wide margin everywhere, ff_wcs included. v1's common
+mode leaves 0.6 V ± 30 mV at fast with 1.08 V and at ss_bcs. These are low
+supply with bcs passives, where the gating switches of the preset divider are a
+larger share of its 2 kΩ legs, so the preset midpoint moves. This is listed in
+signoff/pending (preset_common_mode).
+
+Comparator
+----------
+
+Resolve bench at its own two temperatures where the crossing sets none
+(schematic comparator, clock generator from its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - resolve (ns)
+     - threshold at code +15 (mV)
+   * - slow, 85 °C
+     - 0.960
+     - 30.1
+   * - fast, 1.08 V, −20 and 85 °C
+     - 0.573, 0.545
+     - 33.9, 42.5
+   * - fast, −20 °C
+     - 0.400
+     - 40.2
+   * - ss_bcs, −20 and 85 °C
+     - 1.117, 0.960
+     - 21.1, 30.1
+   * - ff_wcs, −20 and 85 °C
+     - 0.400, 0.401
+     - 40.2, 49.2
+
+The comparator resolves well inside 2.0 ns at every crossing.

@@ -2,7 +2,7 @@
 
 Agatrickle is a first-order differential delta-sigma modulator, delivered as a hard macro for IHP SG13G2. It runs at 100 MHz with an oversampling ratio of 167 (300 kHz band) from 1.2 V. The loop filter is a passive switched-capacitor integrator run in ultra incomplete settling, so the dynamic latch comparator is its only active circuit. The comparator carries a 5-bit capacitive offset trim. The bitstream is meant for a sinc² decimator beside the macro.
 
-Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim, with estimated wire loads as explicit capacitors.
+Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim. The integrator and the comparator are drawn by Magic scripts from the kit's device generators and simulated from their extraction. The sampler, the clock generator and the routes between blocks carry estimated wire loads as explicit capacitors.
 
 ```
  vinp/vinn ─► sampler ──shp/shn──► integrator ──v1p/v1n──► comparator ──qp/qn──► clockgen ──► dout
@@ -45,7 +45,9 @@ The tb count at +0.4 V and tt was compared once between the default tolerance (r
 
 ## Known limits
 
-Every row of the specification on transistors is met on the schematic, but some block budgets are not. The sampler draws more power than its budget, its bottom-plate common mode wanders at the slow and fast corners, and SW_IN is 5 kΩ at the slow corner. The input-to-feedback gain of the loop is still about 2.5 % high at tt (from the tb counts at +0.4 V and −0.6 V), because the bottom plates settle while the feedback is already being integrated. Each of these is described in Design failures, under doc/, and the budget misses are listed in `signoff/pending`.
+The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The rows of each drawn cell's own configuration are met on its extraction, but signoff holds them open while the benches drive them through undrawn blocks.
+
+Some block budgets are not met, and signoff/pending lists each with its figure. The C_SH bottoms, anchored in track, still leave their ±25 mV window by up to 40 mV, although v1 stays within 0.6 V ± 30 mV at every corner over 256 cycles. At low supply with bcs passives the preset leaves v1's common mode up to 51 mV high. α at the slow corner is below its budget, because the equalisers clear the charge of the junction x and the SW_IN channel every hold. That also makes the loop leak three times faster than α. Each of these is described in Design failures, under doc/.
 
 ## Ports
 
@@ -75,6 +77,8 @@ After cloning, two commands do everything:
 
 `make tb` prints the ones count and density of each run. At tt it also runs the −0.6 V input of the ones_density_negative row. With VIN set, the rows' verdicts that signoff prints compare another input with their limits, so a missed row there says nothing about the design.
 
+`make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make test` draws them first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
+
 `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
 ## Files
@@ -82,8 +86,11 @@ After cloning, two commands do everything:
 | Path | Contents |
 |---|---|
 | circuit/ | sampler, integrator, comparator and clockgen subcircuits, and the top netlist agatrickle.spice |
-| benches/ | ngspice decks of the whole modulator (tb, hold, power, startup), block benches (clocks, sampling) and the comparator scripts (resolve, trim) |
+| benches/ | ngspice decks of the whole modulator (tb, hold, power, startup, common_mode), block benches (clocks, sampling, step) and the comparator scripts (resolve, trim, noise) |
 | agatrickle/ | measurement code: ones density, hold drift, start-up, power, threshold and trim-code searches, the ngspice shared-library driver |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| layout/ | the Magic scripts of the two drawn cells, the KLayout step that adds the rhigh layers and the script of doc/layout.png |
+| signoff/ | the sign-off configurations (the modulator and each drawn cell), the locked limits and the pending list |
+| runs/ | the configuration of the crossing runs, which CI does not run |
+| tests/faults/ | the planted faults, as patches |
+| doc/ | design review, design failures, crossings and the layout picture (made by layout/picture.py) |
