@@ -71,11 +71,11 @@ xhold_dn_n bn vrefn vss rhigh w=0.5u l=338u
 
 * BOTTOM ANCHOR IN TRACK
 * The strings alone left the bottom common mode 55 mV off the midpoint at zero input (tt), because
-* switch charge a cycle beats their 250 kohm. In track the shorted bottoms now also meet a 10 kohm
+* switch charge a cycle beats their 250 kohm. In track the shorted bottoms now also meet a 20 kohm
 * midpoint, held by 1 pF between cycles. Both plates have their own gate, so the two inject alike.
-xanchor_up vrefp anchor vss rhigh w=1u l=14u                    ; 20 kohm a leg, 16 uW from the references
-xanchor_dn anchor vrefn vss rhigh w=1u l=14u
-xanchor_cap anchor vss cap_cmim w=25.6u l=25.6u                 ; 0.98 pF, 10 ns with the legs
+xanchor_up vrefp anchor vss rhigh w=1u l=28u                    ; 40 kohm a leg, 8 uW from the references
+xanchor_dn anchor vrefn vss rhigh w=1u l=28u
+xanchor_cap anchor vss cap_cmim w=25.6u l=25.6u                 ; 0.98 pF, 20 ns with the legs
 xanchor_pn bp phi2 anchor vss sg13_lv_nmos w=2u l=0.13u
 xanchor_pp bp phi2b anchor vdd sg13_lv_pmos w=4u l=0.13u
 xanchor_nn bn phi2 anchor vss sg13_lv_nmos w=2u l=0.13u

@@ -136,9 +136,10 @@ name the schematic or the extracted layout and the bench that made them.
        54 mV high at slow and ±0.8 V (schematic). The bottoms are now anchored
        in track to a 2 × 20 kΩ midpoint with 1 pF. The bottoms still read
        −32 mV (tt, 0 V), −40 mV (slow, 0 V) and +28 mV (slow, ±0.8 V), and v1
-       stays within 587.6 to 616.6 mV over 256 cycles. A stronger anchor
-       costs reference power that the power row does not leave (237.6 µW of
-       250 at tt). Open in signoff/pending.
+       stays within 587.6 to 616.6 mV over 256 cycles. The power row then
+       read 253.3 µW at tt on the extracted core, so the legs are now
+       2 × 40 kΩ, and the common-mode runs were not repeated with them.
+       Open in signoff/pending.
      - common_mode bench at three inputs and three corners; resolve at
        587 mV (1.144 ns) and 617 mV (1.087 ns), slow, −20 °C, schematic.
    * - L2, V2
@@ -229,9 +230,9 @@ Budgets set again
 - phi1 rise gap. It now comes from the start delay and is bounded by T1
   alone, 4.6 ns at least (4.65 ns at slow, clocks bench).
 - Sampler power. The sampler draws 57 to 94 µW from the supply and 37 to 57 µW
-  from the references over corners and crossings (sampling bench), with the
-  anchor's 16 µW. What binds is the power row, 237.6 µW at tt (power bench,
-  schematic sampler).
+  from the references over corners and crossings (sampling bench, with the
+  first 16 µW anchor). What binds is the power row at tt, and with the anchor
+  now at 8 µW it is read again in CI on the extracted core.
 - Sampler preset residue. The bottoms are left 1.5 to 7.2 mV off 0.6 V, alike
   on both plates. The anchor takes that common mode to the loop's own within
   about 60 cycles (common_mode bench), and the loop does not see it

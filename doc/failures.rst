@@ -88,8 +88,11 @@ The bottom common mode left its window in the loop
    through a transmission gate each, in track only. The same runs then read
    −32 mV (tt, 0 V), −40 mV (slow, 0 V) and +28 mV (slow, ±0.8 V), and v1
    stays within 587.6 to 616.6 mV. The remaining miss is open. A stiffer
-   midpoint costs reference power, and the power row reads 237.6 µW of 250
-   at tt with this one (power bench, schematic).
+   midpoint costs reference power, and the power row read 237.6 µW of 250
+   at tt with this one (power bench, schematic). It read 253.3 µW at tt
+   once the core was extracted (clean-clone CI run), so the legs are now
+   2 × 40 kΩ, 8 µW. The common-mode runs were not repeated with them, and
+   the figures above are those of the 2 × 20 kΩ anchor.
 
 Sampler and reference power over budget
    The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 58 to
