@@ -15,33 +15,35 @@ Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim. The integr
 
 ## Results
 
-Every figure below comes from simulation of the schematic (no layout is drawn yet), in the run of `signoff run signoff/agatrickle.toml` that `make test` makes, with fixed seeds. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
+The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` makes on a clean clone, with fixed seeds. The power figure comes from `signoff sim signoff/agatrickle.toml power --corner tt` on the same netlists after the anchor change that followed that run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.758 (194) | 0.766 (196) | 0.754 (193) | tb |
-| ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.117 (30) | | | tb |
-| hold_drift, zero input | ≤ 5 % | 0.66 % | 0.84 % | 0.85 % | hold |
-| resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.14 ns (−20 °C), 0.98 ns (85 °C) | | resolve |
+| ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.746 (191) | 0.746 (191) | tb |
+| ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.125 (32) | | | tb |
+| hold_drift, zero input | ≤ 5 % | 0.48 % | 0.08 % | 0.56 % | hold |
+| resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.29 ns (−20 °C), 1.12 ns (85 °C) | | resolve |
 | trimmed_offset, 40 samples, 27 °C | ≥ 38 of 40 within ±1.5 mV | | 40 of 40 | | trim |
 | trimmed_offset_stretch, within ±1.0 mV | ≥ 38 of 40 | | 40 of 40 | | trim |
-| power, supply and references | ≤ 250 µW | 214.7 µW | | | power |
+| power, supply and references | ≤ 250 µW | 245.8 µW | | | power |
 | startup, cycles until both boot capacitors hold | ≤ 8 | 1 | 1 | 1 | startup |
 
-More figures of the same run:
+More figures of the same runs:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| supply and reference power | 200.9 and 13.8 µW | | | power |
-| fixed drift a cycle (drift_fixed_uv) | −0.45 µV | 0.76 µV | 2.77 µV | hold |
-| v1 common mode after preset | 601 mV | 621 mV | 598 mV | startup |
-| untrimmed offset, 40 samples | | σ 5.26 mV, −10.3 to 11.4 mV | | trim |
-| trimmed offset, 40 samples | | σ 0.46 mV, −0.73 to 0.86 mV | | trim |
-| threshold at code +15 | | 19.1 mV (−20 °C), 27.1 mV (85 °C) | | resolve |
+| supply and reference power | 222.0 and 23.7 µW | | | power |
+| fixed drift a cycle (drift_fixed_uv) | 0.64 µV | 0.70 µV | −1.00 µV | hold |
+| v1 common mode after preset | 599 mV | 593 mV | 598 mV | startup |
+| untrimmed offset, 40 samples | | σ 5.70 mV, −11.5 to 13.5 mV | | trim |
+| trimmed offset, 40 samples | | σ 0.27 mV, −0.83 to 0.48 mV | | trim |
+| threshold at code +15 | | 11.5 mV (−20 °C), 16.4 mV (85 °C) | | resolve |
 
-The rows of the real-number model, the decimator and the layouts are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
+The drawn cells' own rows, from `make pex` on their extraction: the integrator's hold drift in the step bench, where no comparator kicks, is 0.34 % (tt), 0.15 % (slow) and 0.47 % (fast), and its a_in/a_fb is 1.007, 0.997 and 1.006. The comparator's resolve time is 1.29 ns and 1.12 ns at slow. The comparator noise is an estimate from .noise on the schematic: 410 µV (tt), 302 µV (slow) and 555 µV (fast) a decision (noise bench).
 
-The tb count at +0.4 V and tt was compared once between the default tolerance (reltol 1e-4) and reltol 1e-5 (the tb_fine deck, run with `signoff sim signoff/agatrickle.toml tb_fine --corner tt`). Both gave 194 ones in 256, and the finer run took 20 minutes against 11.
+The rows of the real-number model and the decimator are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
+
+The tb count at +0.4 V and tt was compared once, on the schematic before this layout, between the default tolerance (reltol 1e-4) and reltol 1e-5 (the tb_fine deck). Both gave 194 ones in 256.
 
 ## Known limits
 
