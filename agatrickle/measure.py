@@ -172,21 +172,18 @@ def cycle_rows(times, v1p, v1n, qp, vin, vfb, first, period, count, vdd, bit_aft
     is read from qp at bit_after past the k-th sample, inside phi1; qp high subtracts vfb.
     Returns (v1 before, vin, feedback, change of v1) for k = 0 .. count - 1.
     """
-    if count < 1 or period <= 0 or vdd <= 0 or vfb <= 0:
-        raise ValueError("count, period, vdd and vfb must be positive")
+    if vfb <= 0:
+        raise ValueError("vfb must be positive")
+    bits = sample_bits(times, qp, first + bit_after, period, count, vdd)
 
     def differential(time):
         return value_at(times, v1p, time) - value_at(times, v1n, time)
 
     rows = []
-    for k in range(count):
+    for k, bit in enumerate(bits):
         start = first + k * period
-        level = value_at(times, qp, start + bit_after) / vdd
-        if 0.2 < level < 0.8:
-            raise TraceError(f"qp at {start + bit_after:.4g} s is {level:.0%} of vdd, no decision")
-        feedback = vfb if level >= 0.8 else -vfb
         before = differential(start)
-        rows.append((before, vin, feedback, differential(start + period) - before))
+        rows.append((before, vin, vfb if bit else -vfb, differential(start + period) - before))
     return rows
 
 
