@@ -5,46 +5,46 @@ from agatrickle.measure import crossings, value_at
 from agatrickle.ngspice_shared import Ngspice, SimulationError
 from agatrickle import search
 
-FIRST_EVALUATION = 3e-9  # phi2 rises, supply settled
-SECOND_EVALUATION = 13e-9
-DECISION_TIME = 6e-9  # 3 ns into the first evaluation
-KICKBACK_AFTER = 10e-9  # 2 ns into the reset that follows the first evaluation
-RESOLVE_STOP = 16e-9
+# TIMING
+# The clock stays high for 5.75 ns after the supply and trim ramps, so the first evaluation starts
+# from a precharge as settled as that of every later one. With 0.8 ns there, trim units 1.5
+# times larger left the first threshold up to 1.4 mV under the second.
+RAMP = 2e-9
+PERIOD = 10e-9
+EDGE = 50e-12
+FIRST_EVALUATION = 8e-9  # phi2 rises
+SECOND_EVALUATION = FIRST_EVALUATION + PERIOD
+DECISION_TIME = FIRST_EVALUATION + 3e-9
+INPUT_STEP = FIRST_EVALUATION + 5.5e-9  # after the first reset has begun
+KICKBACK_AFTER = FIRST_EVALUATION + 7e-9  # 2 ns into the reset that follows the first evaluation
+RESOLVE_STOP = SECOND_EVALUATION + 3e-9
 
-# BENCH
-# The source resistance is a parameter so that the kickback run can float the 10 pF
-# capacitors. At 100 Mohm they keep their operating-point charge for the whole run.
-# The input moves to vd at 8.5 ns, after the first reset has begun.
-DECK = """\
-* comparator bench
-.include {header}
-.include {netlist}
-.param vd=0 vpre=0 rsource=50 t4=0 t3=0 t2=0 t1=0 t0=0 vcm={common}
 
-* SUPPLY AND TRIM
-vsupply vdd 0 pwl(0 0 2n {{vdd}})
-vtrim4 trim4 0 pwl(0 0 2n {{t4*vdd}})
-vtrim3 trim3 0 pwl(0 0 2n {{t3*vdd}})
-vtrim2 trim2 0 pwl(0 0 2n {{t2*vdd}})
-vtrim1 trim1 0 pwl(0 0 2n {{t1*vdd}})
-vtrim0 trim0 0 pwl(0 0 2n {{t0*vdd}})
+def clock_wave(stop=RESOLVE_STOP):
+    """PWL of clk: high from the supply ramp, then a 50 % clock whose falls lead each evaluation by 0.25 ns."""
+    points = ["0 0", f"{RAMP:.4g} {{vdd}}"]
+    edge, level = FIRST_EVALUATION - 0.25e-9, "{vdd}"
+    while edge < stop:
+        following = "0" if level != "0" else "{vdd}"
+        points += [f"{edge:.5g} {level}", f"{edge + EDGE:.5g} {following}"]
+        edge, level = edge + PERIOD / 2, following
+    return f"pwl({' '.join(points)})"
 
+
+# SHARED DECK PARTS
+# The noise bench repeats the supply, clock and loads of this deck.
+SUPPLY = f"vsupply vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})"
+
+CLOCK = f"""\
 * CLOCK THROUGH THE CLOCK GENERATOR
 * rst_n is held low, so eq stays closed and phi2 is clk inverted without the release flop.
-vclock clocksource 0 pwl(0 0 2n {{vdd}} 2.75n {{vdd}} 2.8n 0 7.75n 0 7.8n {{vdd}} 12.75n {{vdd}} 12.8n 0 17.75n 0 17.8n {{vdd}})
+vclock clocksource 0 {clock_wave()}
 rclock clocksource clockin 50
 vreset reset 0 0
 xclockgen clockin reset qp qn phi1 phi1b phi2 phi2d eq pre fbp fbn dout vdd 0 clockgen
+"""
 
-* INPUTS ON 10 PF
-* The common mode is 0.6 V unless the run sets vcm (signoff sim --at vcm=...).
-vinp sourcep 0 pwl(0 {{vcm+vpre/2}} 8.5n {{vcm+vpre/2}} 8.55n {{vcm+vd/2}})
-vinn sourcen 0 pwl(0 {{vcm-vpre/2}} 8.5n {{vcm-vpre/2}} 8.55n {{vcm-vd/2}})
-rinp sourcep inp {{rsource}}
-rinn sourcen inn {{rsource}}
-cinp inp 0 10p
-cinn inn 0 10p
-
+LOADS = """\
 * COMPARATOR
 xdut inp inn phi2 trim4 trim3 trim2 trim1 trim0 qp qn vdd 0 comparator
 
@@ -52,7 +52,37 @@ xdut inp inn phi2 trim4 trim3 trim2 trim1 trim0 qp qn vdd 0 comparator
 cw_phi2 phi2 0 30f
 cw_qp qp 0 10f
 cw_qn qn 0 10f
-.save v(phi2) v(qp) v(qn) v(inp) v(inn)
+"""
+
+# BENCH
+# The source resistance is a parameter so that the kickback run can float the 10 pF
+# capacitors. At 100 Mohm they keep their operating-point charge for the whole run.
+# The input moves to vd after the first reset has begun.
+DECK = """\
+* comparator bench
+.include {header}
+.include {netlist}
+.param vd=0 vpre=0 rsource=50 t4=0 t3=0 t2=0 t1=0 t0=0 vcm={common}
+
+* SUPPLY AND TRIM
+{supply}
+vtrim4 trim4 0 pwl(0 0 {ramp} {{t4*vdd}})
+vtrim3 trim3 0 pwl(0 0 {ramp} {{t3*vdd}})
+vtrim2 trim2 0 pwl(0 0 {ramp} {{t2*vdd}})
+vtrim1 trim1 0 pwl(0 0 {ramp} {{t1*vdd}})
+vtrim0 trim0 0 pwl(0 0 {ramp} {{t0*vdd}})
+
+{clock}
+* INPUTS ON 10 PF
+* The common mode is 0.6 V unless the run sets vcm (signoff sim --at vcm=...).
+vinp sourcep 0 pwl(0 {{vcm+vpre/2}} {step} {{vcm+vpre/2}} {moved} {{vcm+vd/2}})
+vinn sourcen 0 pwl(0 {{vcm-vpre/2}} {step} {{vcm-vpre/2}} {moved} {{vcm-vd/2}})
+rinp sourcep inp {{rsource}}
+rinn sourcen inn {{rsource}}
+cinp inp 0 10p
+cinn inn 0 10p
+
+{loads}.save v(phi2) v(qp) v(qn) v(inp) v(inn)
 .end
 """
 
@@ -66,7 +96,9 @@ class ComparatorBench:
         deck = self.folder / "comparator_bench.sp"
         common = float(os.environ.get("SIGNOFF_VCM", "0.6"))
         deck.write_text(DECK.format(header=header or os.environ["SIGNOFF_HEADER"],
-                                    netlist=netlist or os.environ["SIGNOFF_NETLIST"], common=common))
+                                    netlist=netlist or os.environ["SIGNOFF_NETLIST"], common=common,
+                                    supply=SUPPLY, clock=CLOCK, loads=LOADS, ramp=f"{RAMP:.4g}",
+                                    step=f"{INPUT_STEP:.4g}", moved=f"{INPUT_STEP + EDGE:.4g}"))
         self.log = open(self.folder / "ngspice.log", "w")
         self.spice = Ngspice(log=self.log)
         self.spice.command(f"source {deck}")

@@ -6,10 +6,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from agatrickle import noise
+from agatrickle.comparator_bench import CLOCK, LOADS, SECOND_EVALUATION, SUPPLY
 from agatrickle.ngspice_shared import Ngspice, SimulationError
 
-EVALUATION = 12e-9  # the second evaluation, after a whole reset phase
-STOP = 14e-9
+EVALUATION = SECOND_EVALUATION - 1e-9  # the second evaluation, after a whole reset phase
+STOP = SECOND_EVALUATION + 1e-9
 OVERDRIVE = 1e-3
 GRID = "dec 20 1e3 1e12"
 PAIR = ("n.xdut.xinputp.nsg13_lv_nmos", "n.xdut.xinputn.nsg13_lv_nmos")
@@ -26,19 +27,14 @@ TRANSIENT = """\
 .include {netlist}
 
 * SUPPLY AND TRIM
-vsupply vdd 0 pwl(0 0 2n {{vdd}})
+{supply}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-* CLOCK THROUGH THE CLOCK GENERATOR
-vclock clocksource 0 pwl(0 0 2n {{vdd}} 2.75n {{vdd}} 2.8n 0 7.75n 0 7.8n {{vdd}} 12.75n {{vdd}} 12.8n 0 17.75n 0 17.8n {{vdd}})
-rclock clocksource clockin 50
-vreset reset 0 0
-xclockgen clockin reset qp qn phi1 phi1b phi2 phi2d eq pre fbp fbn dout vdd 0 clockgen
-
+{clock}
 * INPUTS ON 10 PF
 vinp sourcep 0 {plus}
 vinn sourcen 0 {minus}
@@ -47,14 +43,7 @@ rinn sourcen inn 50
 cinp inp 0 10p
 cinn inn 0 10p
 
-* COMPARATOR
-xdut inp inn phi2 trim4 trim3 trim2 trim1 trim0 qp qn vdd 0 comparator
-
-* ROUTES BETWEEN THE BLOCKS, AS IN THE TOP NETLIST
-cw_phi2 phi2 0 30f
-cw_qp qp 0 10f
-cw_qn qn 0 10f
-.save v(phi2) v(xdut.drainp) v(xdut.drainn)
+{loads}.save v(phi2) v(xdut.drainp) v(xdut.drainn)
 .end
 """
 
@@ -125,7 +114,8 @@ class NoiseBench:
             raise SimulationError(f"the operating point fell back to a transient one: {fallback[0].strip()}")
 
     def transient(self):
-        self._deck("noise_transient.sp", TRANSIENT, plus=0.6 + OVERDRIVE / 2, minus=0.6 - OVERDRIVE / 2)
+        self._deck("noise_transient.sp", TRANSIENT, supply=SUPPLY, clock=CLOCK, loads=LOADS,
+                   plus=0.6 + OVERDRIVE / 2, minus=0.6 - OVERDRIVE / 2)
         self.spice.command(f"tran 5p {STOP:.4g} 0 20p")
         path = self.folder / "noise_transient.txt"
         self.spice.command(f"wrdata {path} v(phi2) v(xdut.drainp) v(xdut.drainn)")

@@ -2,8 +2,8 @@
 
 * INPUT PAIR AND TAIL
 xtail tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; triode switch, pair sets the current
-xinputp drainp inp tail vss sg13_lv_nmos w=6u l=0.2u ng=2  ; 1.2 um2 for offset, wide for gm/Id
-xinputn drainn inn tail vss sg13_lv_nmos w=6u l=0.2u ng=2  ; matched pair
+xinputp drainp inp tail vss sg13_lv_nmos w=4u l=0.6u ng=2  ; 2.4 um2 for offset, long for a wide trim range
+xinputn drainn inn tail vss sg13_lv_nmos w=4u l=0.6u ng=2  ; matched pair
 
 * LATCH
 xlatchnp outn outp drainp vss sg13_lv_nmos w=1u l=0.13u  ; regeneration
@@ -84,7 +84,7 @@ xnorp0c enablep0 trim0b vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static enable
 xnorp0d enablep0 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static enable
 xplatep0p platep0 enablep0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; holds the plate
 xplatep0n platep0 enablep0 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the plate
-xunitp0 platep0 drainp platep0 vss sg13_lv_nmos w=0.75u l=0.13u  ; unit, 1.6 mV at slow and 27 C
+xunitp0 platep0 drainp platep0 vss sg13_lv_nmos w=0.75u l=0.13u  ; unit, 1.5 mV at slow and 27 C, extracted
 
 * TRIM ON DRAINN
 xnorn3a norn3 trim3b vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; static enable
@@ -114,6 +114,6 @@ xnorn0c enablen0 trim0b vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static enable
 xnorn0d enablen0 trim4b vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static enable
 xplaten0p platen0 enablen0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; holds the plate
 xplaten0n platen0 enablen0 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the plate
-xunitn0 platen0 drainn platen0 vss sg13_lv_nmos w=0.75u l=0.13u  ; unit, 1.6 mV at slow and 27 C
+xunitn0 platen0 drainn platen0 vss sg13_lv_nmos w=0.75u l=0.13u  ; unit, 1.5 mV at slow and 27 C, extracted
 
 .ends comparator

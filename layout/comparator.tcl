@@ -225,22 +225,22 @@ proc half {s names gate_cross drain_cross q_track other_track} {
     # CROSS-COUPLED QUAD
     # The top finger belongs to this side's input and the bottom one to the other input, so the
     # two fingers of each input device sit on a diagonal.
-    device $top sg13_lv_nmos 0.6 8.6 n 1 w 3 l 0.2
-    device $bottom sg13_lv_nmos 0.6 5.0 s 1 w 3 l 0.2
-    via via1 0.6 10.32 hh
-    rect m1 0.47 10.32 0.73 10.7
-    wire m2 0.6 10.32 1.6 10.32
+    device $top sg13_lv_nmos 0.8 9.1 n 1 w 2 l 0.6
+    device $bottom sg13_lv_nmos 0.8 4.5 s 1 w 2 l 0.6
+    via via1 0.8 10.32 hh
+    rect m1 0.67 10.32 0.93 10.7
+    wire m2 0.8 10.32 1.6 10.32
     via via2 1.6 10.32 hv
-    wire m1 0.6 3.28 1.25 3.28
+    wire m1 0.8 3.28 1.25 3.28
     wire m1 1.25 3.28 1.25 $gate_cross
     via via1 1.25 $gate_cross vh
     wire m2 1.25 $gate_cross -1.6 $gate_cross
     via via2 -1.6 $gate_cross hv
     wire m3 1.6 2.2 1.6 10.32
-    via via1 0.89 8.395 vh
-    wire m2 0.89 8.395 2.955 8.395
-    via via1 0.89 $drain_cross vh
-    wire m2 0.89 $drain_cross -2.955 $drain_cross
+    via via1 1.29 8.395 vh
+    wire m2 1.29 8.395 2.955 8.395
+    via via1 1.29 $drain_cross vh
+    wire m2 1.29 $drain_cross -2.955 $drain_cross
     via via2 -2.955 $drain_cross hv
 
     # DRAIN NODE SPINE
@@ -339,9 +339,9 @@ proc half {s names gate_cross drain_cross q_track other_track} {
 }
 
 half -1 {xinputpa xinputnb xlatchnp xlatchpp xprechargen xprechargedp {xreadnp xreadnn} {xsetp xsetn}
-    {xlatchqpa xlatchqpb xlatchqpc xlatchqpd} p} 2.2 6.2 16.6 19.0
+    {xlatchqpa xlatchqpb xlatchqpc xlatchqpd} p} 2.2 5.3 16.6 19.0
 half 1 {xinputna xinputpb xlatchnn xlatchpn xprechargep xprechargedn {xreadpp xreadpn} {xresetp xresetn}
-    {xlatchqna xlatchqnb xlatchqnc xlatchqnd} n} 2.75 5.65 19.0 16.6
+    {xlatchqna xlatchqnb xlatchqnc xlatchqnd} n} 2.75 4.85 19.0 16.6
 set side 1
 
 # TRIM DECODER
