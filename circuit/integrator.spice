@@ -53,16 +53,19 @@ xeqin eqb eq vss vss sg13_lv_nmos w=1u l=0.13u   ; local inverter, 7 um of PMOS 
 xeqip eqb eq vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * PRESET DIVIDER, 2 x 2 KOHM, GATED AT THE REFERENCE ENDS
-* The switches sit where their gate drive is full, at 1.0 V and 0.2 V.
-xpretop vrefp preb dtop vdd sg13_lv_pmos w=5.7u l=0.13u   ; 2.85x the NMOS, so mid sits at 0.6 V
+* The switches sit where their gate drive is full, at 1.0 V and 0.2 V. The NMOS drive is
+* vdd - vrefn and the PMOS drive vrefp, so at 1.08 V the NMOS weakens alone. Both are kept
+* to a few hundred ohms against the 2 kOhm legs, so that mid stays within 11 mV of 0.6 V.
+xpretop vrefp preb dtop vdd sg13_lv_pmos w=12u l=0.13u   ; 210 to 280 ohm over corners
 xrtop dtop mid vss rhigh w=1u l=1.3u b=0
 xrbot mid dbot vss rhigh w=1u l=1.3u b=0
-xprebot dbot pre vrefn vss sg13_lv_nmos w=2u l=0.13u
+xprebot dbot pre vrefn vss sg13_lv_nmos w=4.5u l=0.13u   ; 210 ohm at tt, 370 ohm at ss, 1.08 V, -20 C
 xprein preb pre vss vss sg13_lv_nmos w=1u l=0.13u   ; local inverter
 xpreip preb pre vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * PRESET TIES TO THE MIDPOINT
-* 20 um halves settle 10 pF to 0.6 V well inside the 32 preset cycles at slow.
+* Near 0.6 V the 20 um halves measure 5 kOhm at slow, so after 16 preset cycles v1 is still
+* about 20 mV short of mid there.
 xtv1pn mid pre v1p vss sg13_lv_nmos w=20u l=0.13u
 xtv1pp mid preb v1p vdd sg13_lv_pmos w=20u l=0.13u
 xtv1nn mid pre v1n vss sg13_lv_nmos w=20u l=0.13u

@@ -203,7 +203,7 @@ foreach row {n p} {
     mos pre_inverter$row $row -25.315 $w pre
     hook preb -25.57 [at $row 36.025]
     strap -25.06 -24.55 [at $row 36.24]
-    mos pre_switch$row $row -27.945 [expr {$row eq "n" ? 2 : 5.7}] [expr {$row eq "n" ? "pre" : "preb"}]
+    mos pre_switch$row $row -27.945 [expr {$row eq "n" ? 4.5 : 12}] [expr {$row eq "n" ? "pre" : "preb"}]
     hook [expr {$row eq "n" ? "dbot" : "dtop"}] -28.2 [at $row 36.025]
     hook [expr {$row eq "n" ? "vrefn" : "vrefp"}] -27.69 [at $row 36.455]
     mos eq_inverter$row $row 25.315 $w eq
