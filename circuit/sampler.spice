@@ -11,10 +11,17 @@ xcsn3 shn bn cap_cmim w=40.8u l=40.8u
 xcsn4 shn bn cap_cmim w=40.8u l=40.8u
 
 * LOCAL CLOCK INVERTERS
-xphi2d_inv_n phi2db phi2d vss vss sg13_lv_nmos w=1u l=0.13u   ; boot gates and compensation caps
+* phi2db carries only gates, so the top switches are off before fbp or fbn moves the bottoms.
+* With the compensation caps on it, phi2db rose in 0.7 ns at slow and the top switches still
+* conducted while the bottoms swung, which moved the bottom common mode with the input.
+xphi2d_inv_n phi2db phi2d vss vss sg13_lv_nmos w=1u l=0.13u   ; boot gates
 xphi2d_inv_p phi2db phi2d vdd vdd sg13_lv_pmos w=2u l=0.13u
-xphi2_inv_n phi2b phi2 vss vss sg13_lv_nmos w=2u l=0.13u      ; short pulldowns and anchor gates
-xphi2_inv_p phi2b phi2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xcomp_buf1n comp_n phi2db vss vss sg13_lv_nmos w=1u l=0.13u   ; compensation driver, off the phi2d net
+xcomp_buf1p comp_n phi2db vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcomp_buf2n comp_drive comp_n vss vss sg13_lv_nmos w=2u l=0.13u   ; 70 fF
+xcomp_buf2p comp_drive comp_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xphi2_inv_n phi2b phi2 vss vss sg13_lv_nmos w=1u l=0.13u      ; short pulldowns
+xphi2_inv_p phi2b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * TOP SWITCH, PLUS SIDE
 xsample_p vinp gate_p shp vss sg13_lv_nmos w=20u l=0.13u        ; tau 1.4 ns at slow with the 50 ohm source
@@ -72,20 +79,25 @@ xhold_dn_n bn vrefn vss rhigh w=0.5u l=338u
 * BOTTOM ANCHOR IN TRACK
 * The strings alone left the bottom common mode 55 mV off the midpoint at zero input (tt), because
 * switch charge a cycle beats their 250 kohm. In track the shorted bottoms now also meet a 20 kohm
-* midpoint, held by 1 pF between cycles. Both plates have their own gate, so the two inject alike.
+* midpoint, held by 1 pF between cycles. Both plates have their own switch, so the two inject alike.
+* The switches take their gates from the short's boot nodes, because a transmission gate at 0.6 V
+* is tens of kilohms at slow and left the anchor 40 mV away from the bottoms.
 xanchor_up vrefp anchor vss rhigh w=1u l=28u                    ; 40 kohm a leg, 8 uW from the references
 xanchor_dn anchor vrefn vss rhigh w=1u l=28u
 xanchor_cap anchor vss cap_cmim w=25.6u l=25.6u                 ; 0.98 pF, 20 ns with the legs
-xanchor_pn bp phi2 anchor vss sg13_lv_nmos w=2u l=0.13u
-xanchor_pp bp phi2b anchor vdd sg13_lv_pmos w=4u l=0.13u
-xanchor_nn bn phi2 anchor vss sg13_lv_nmos w=2u l=0.13u
-xanchor_np bn phi2b anchor vdd sg13_lv_pmos w=4u l=0.13u
+xanchor_p bp short_p anchor vss sg13_lv_nmos w=2u l=0.13u       ; gate at vinp + vdd in track
+xanchor_n bn short_n anchor vss sg13_lv_nmos w=2u l=0.13u
 
 * Each top switch leaves about 20 fC on its floating top at phi2d fall. The next phi1 turns it into
 * bottom-plate charge, and with only the bottom parasitics to restore it the bottom common mode
-* settles about 90 mV high at tt. phi2db couples the opposite charge into each bottom to cancel it.
-xcomp_p phi2db bp cap_cmim w=4.45u l=4.45u                      ; 31 fF, trimmed at tt
-xcomp_n phi2db bn cap_cmim w=4.45u l=4.45u
+* settles about 90 mV high at tt. comp_drive couples the opposite charge into each bottom to cancel
+* it. It falls in track, so that charge stays, and rises while the bottoms are reset by the feedback
+* switches. The top switch charge grows with vdd - Vt, so a small NMOS gate beside each MIM adds
+* charge at fast and almost none at slow.
+xcomp_p comp_drive bp cap_cmim w=4.45u l=4.45u                  ; 31 fF
+xcomp_n comp_drive bn cap_cmim w=4.45u l=4.45u
+xcompm_p bp comp_drive bp vss sg13_lv_nmos w=2u l=0.5u          ; 7 fC at fast, 3 fC at slow
+xcompm_n bn comp_drive bn vss sg13_lv_nmos w=2u l=0.5u
 
 * FEEDBACK DRIVERS
 * The feedback reaches C1 only for the part of phi1 that the bottoms have settled. With 4 um
