@@ -1,7 +1,6 @@
 # Agatrickle: modulator benches, measurement tests and sign-off
 
 CONFIG := signoff/agatrickle.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VDD ?=
 TEMP ?=
@@ -17,7 +16,7 @@ DRAWN := integrator comparator
 # judged against the rows' limits, so a missed row there only means another input.
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: all setup tb mc mc-loop crossings layout pex pytest test pending clean
+.PHONY: all setup tb mc mc-loop crossings layout pex pytest test times pending clean
 
 all: test
 
@@ -73,18 +72,34 @@ build/layout/integrator.gds: layout/integrator.tcl layout/resistor_layers.py
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
 # EXTRACTED CORE, EACH DRAWN CELL ON ITS OWN ROW
+# The two cells run side by side. Each keeps to a few cores (DRC is one thread), so together they
+# do not share a core, and each log is printed whole once both have ended.
 pex: layout
-	@status=0; for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@for cell in $(DRAWN); do \
+		{ $(SIGNOFF) run signoff/$$cell.toml > build/logs/$$cell.log 2>&1; echo $$? > build/logs/$$cell.status; } & \
+	done; wait; \
+	status=0; for cell in $(DRAWN); do cat build/logs/$$cell.log; test "$$(cat build/logs/$$cell.status)" = 0 || status=1; done; \
+	exit $$status
 
 # TESTS AND SIGN-OFF
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 test: pytest layout
-	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pex || status=1; \
+	$(MAKE) --no-print-directory times pending; exit $$status
+
+# Wall-clock seconds of each simulation run of the last signoff runs, from its folder's first and
+# last file. A run is one single-threaded process, so where no more runs than cores go at once
+# this is also its CPU time.
+times:
+	@echo "seconds of each run (configuration, bench, corner):"
+	@for run in build/signoff/*/spec/*/*/; do \
+		first=$$(stat -c %Y $$run*.cmd | sort -n | head -1); last=$$(stat -c %Y $$run* | sort -n | tail -1); \
+		echo "$$run" | awk -F/ -v seconds=$$((last - first)) '{ printf "%6d  %s %s %s\n", seconds, $$3, $$5, $$6 }'; \
+	done
 
 pending:
 	@echo "signoff/pending, the rows not yet met and the parts not yet built:"

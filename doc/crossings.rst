@@ -237,10 +237,14 @@ Hold bench (whole modulator at 0 V, extracted integrator).
      - 589.5
 
 hold_drift holds with a wide margin everywhere, ff_wcs included. v1's common
-mode leaves 0.6 V ± 30 mV at fast with 1.08 V and at ss_bcs. These are low
-supply with bcs passives, where the gating switches of the preset divider are a
-larger share of its 2 kΩ legs, so the preset midpoint moves. This is listed in
-signoff/pending (preset_common_mode).
+mode left 0.6 V ± 30 mV at fast with 1.08 V and at ss_bcs. The NMOS gating
+switch of the preset divider is driven by vdd − vrefn, so at 1.08 V it alone
+weakens and becomes a large share of the 2 kΩ legs. With the gating switches
+widened (Design failures, Integrator) the same hold runs on the extracted
+integrator read v1 at 604.9 mV (ss_bcs, hold_drift 0.30 %) and 610.3 mV
+(fast at 1.08 V, 1.00 %), from ``signoff sim runs/crossings.toml hold
+--corner ss_bcs`` and ``--corner fast --at vdd=1.08``. The other rows of the
+table above were not run again after that change.
 
 Comparator
 ----------

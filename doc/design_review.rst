@@ -40,7 +40,7 @@ hand estimates, not simulations.
      - rst_n preset: phi1 held low, eq held high, and v1±, x± tied to 0.6 V
        through a gated 2 × 2 kΩ divider in the integrator. The sampler ties
        its bottom plates to 0.6 V with its own gated path. Benches hold
-       rst_n low for 32 cycles and count from its release.
+       rst_n low for 16 cycles and count from its release.
      - startup row (boot_cycles, v1_cm_mv at release); hold prints v1_cm_mv.
    * - R3
      - Comparator noise is shaped by the loop rather than passed with unit

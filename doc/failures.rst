@@ -84,15 +84,38 @@ The bottom common mode left its window in the loop
    corner, schematic) read the bottoms in track 55 mV low at tt and 0 V and
    54 mV high at slow at ±0.8 V. In track the tops are held by the source,
    so the bottoms' common mode sits on the whole 2 × 10 pF and keeps every
-   bit of switch charge. The bottoms now meet a 2 × 20 kΩ midpoint with 1 pF
-   through a transmission gate each, in track only. The same runs then read
-   −32 mV (tt, 0 V), −40 mV (slow, 0 V) and +28 mV (slow, ±0.8 V), and v1
-   stays within 587.6 to 616.6 mV. The remaining miss is open. A stiffer
-   midpoint costs reference power, and the power row read 237.6 µW of 250
-   at tt with this one (power bench, schematic). It read 253.3 µW at tt
-   once the core was extracted (clean-clone CI run), so the legs are now
-   2 × 40 kΩ, 8 µW. The common-mode runs were not repeated with them, and
-   the figures above are those of the 2 × 20 kΩ anchor.
+   bit of switch charge.
+
+   * Attempt 1 let the bottoms meet a 2 × 20 kΩ midpoint with 1 pF through
+     a transmission gate each, in track only. The same runs then read
+     −32 mV (tt, 0 V), −40 mV (slow, 0 V) and +28 mV (slow, ±0.8 V), with
+     v1 within 587.6 to 616.6 mV. The power row read 253.3 µW at tt once
+     the core was extracted (clean-clone CI run), so the legs became
+     2 × 40 kΩ. With those legs the runs read −37.4 mV (tt, 0 V) and
+     +35.0 mV (slow, −0.8 V) on the extracted core.
+   * Attempt 2 found the charge at its source. phi2db drove the boot gates
+     and both 31 fF compensation capacitors and rose in about 0.7 ns at
+     slow, so the top switches still conducted while fbp and fbn swung the
+     bottoms, and the source traded charge with the tops. Which side gained
+     depended on the input through body effect, so the bottoms settled near
+     −36 mV at 0 V and +35 mV at +0.8 V (slow). The transmission gates of
+     the anchor also measured tens of kilohms at 0.6 V at slow, and the
+     anchor sat 43 mV from the bottoms at the end of track. phi2db now
+     drives gates only, and the compensation capacitors hang on their own
+     two-inverter driver, comp_drive. A 2 µm × 0.5 µm NMOS gate beside each
+     capacitor adds charge that grows with vdd − Vt, as the top switch
+     charge does. The anchor switches are single NMOS devices gated from
+     the short's boot nodes. Intermediate steps were fitted from 52-cycle
+     runs of a scratch deck, not kept. On the extracted core the
+     common_mode bench now reads the bottoms within −10.8 to −7.7 mV (slow,
+     0 V), −4.7 to −1.5 mV (slow, +0.8 V), −4.8 to −1.4 mV (slow, −0.8 V),
+     −0.5 to +12.4 mV (fast, 0 V) and +0.5 to +15.8 mV (fast, +0.8 V), and
+     v1 within 583.0 to 601.9 mV. The power row reads 244.4 µW at tt
+     (``signoff sim signoff/agatrickle.toml power --corner tt``). The runs
+     at tt and at fast with −0.8 V are listed in signoff/pending with their
+     state. The step bench at tt now fits c = −0.86 ± 0.07 µV on the
+     nominal circuit (−0.28 ± 0.13 µV before), a loop offset of −0.33 mV
+     that the trim covers, and its cause is not found yet.
 
 Sampler and reference power over budget
    The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 58 to
@@ -158,6 +181,22 @@ The preset left v1 at 583 mV
    so the midpoint sat 17 mV low, read on the startup bench at tt. The PMOS is
    now 5.7 µm, 2.85 times the NMOS, as in the sampler's own preset.
 
+The preset left v1 high at low supply with bcs passives
+   The NMOS gating switch of the divider is driven by vdd − vrefn and the
+   PMOS by vrefp, so at 1.08 V the NMOS alone weakens and becomes a large
+   share of the 2 kΩ legs. An operating point of the divider alone put the
+   midpoint at 667.4 mV at ss_bcs and 639.7 mV at ff with 1.08 V, and the
+   hold bench read v1 at 650.8 and 636.4 mV after the preset there (crossing
+   runs). The switches are now 12 µm (PMOS) and 4.5 µm (NMOS), a few hundred
+   ohms each, in the schematic and the layout together, and the divider's
+   operating point stays within 595.4 to 610.6 mV over the corners and the
+   crossings. The preset current rises from 152 to 173 µA at tt, during the
+   preset only. On the extracted integrator v1 reads 595.7 mV (tt),
+   581.8 mV (slow) and 595.8 mV (fast) after the preset (startup bench), and
+   604.9 mV (ss_bcs) and 610.3 mV (fast at 1.08 V) in the hold crossing
+   runs. At slow the 20 µm ties still measure about 5 kΩ near 0.6 V, so v1
+   ends 18 mV under 0.6 V there after 16 cycles.
+
 SW_IN on-resistance over budget at the slow corner
    The 20 µm halves of SW_IN measure about 5 kΩ at slow, 1.08 V and −20 °C
    (a schematic figure from the integrator's design, not kept as a bench),
@@ -177,16 +216,36 @@ The drawn trim reached only ±13.6 mV
    The drawn comparator carries 6.4 fF of wiring on each drain node against
    the 2 fF estimate, so the same trim units moved the threshold less. The
    resolve bench at slow and 27 °C read ±13.6 mV at codes ±15 on the
-   extraction, against 15.8 mV of untrimmed 3σ plus 4.1 mV of loop offset
-   (make mc-loop). Units 1.5 times larger, in the schematic and the layout
-   together, raised the code ±15 thresholds only to 16.2 mV as the bench
-   measures them (17.3 mV settled). They also broke the resolve bench. Its
-   first evaluation comes 0.8 ns after the trim ramps, before the heavier
-   drain node is precharged, so the threshold it finds there lies 1.1 to
-   1.4 mV under that of the second evaluation, and a 1 mV overdrive no
-   longer flips the latch (85 °C, code 15). That attempt was taken back.
-   Open: the bench must find its thresholds on a settled evaluation before
-   the units can grow.
+   extraction, against 17.1 mV of untrimmed 3σ (σ 5.70 mV, CI trim bench)
+   plus 4.1 mV of loop offset (make mc-loop).
+
+   * Attempt 1 made the units 1.5 times larger, in the schematic and the
+     layout together. The code ±15 thresholds rose only to 16.2 mV as the
+     bench then measured them (17.3 mV settled), and a 1 mV overdrive no
+     longer flipped the latch at 85 °C, code 15, because the bench decided
+     before the drain nodes had settled (Benches, below). Taken back.
+   * Attempt 2 kept the 1.5 times units and doubled the input pair's length
+     (6u/0.4u, 2.4 µm² a device). A longer pair runs at a larger overdrive,
+     so the same drain capacitance moves the threshold further, and its own
+     offset falls by √2. Codes ±15 reached +22.57 and −22.59 mV, σ fell to
+     4.53 mV and resolve read 1.29 ns (−20 °C) and 1.18 ns (85 °C), all on
+     the extraction. The power row rose from 245.8 to 248.2 µW at tt and the
+     step from code 3 to code 4 was 2.3 mV against an LSB of 1.4 mV, so it
+     was replaced.
+   * Attempt 3 keeps the first units and gives the pair 4u/0.6u (2.4 µm² a
+     device), which puts less capacitance on the drain nodes. Codes ±15
+     reach +21.87 and −22.00 mV at slow and 27 °C, against a target of
+     19.0 mV (σ 4.96 mV over 40 samples, plus 4.1 mV). Resolve reads 1.39 ns
+     (−20 °C) and 1.29 ns (85 °C), every one of the 40 samples trims within
+     ±1.0 mV, and power at tt reads 246.1 µW.
+
+   Gate-shift runs on the drawn comparator before the change put 5.0 mV of
+   the σ in the pair's threshold mismatch and 2.5 mV in the latch NMOS.
+   Runs, all on the extraction: ``signoff sim signoff/agatrickle.toml
+   resolve --corner slow`` (with ``--at temp=27`` for the thresholds),
+   ``signoff sim signoff/agatrickle.toml trim --corner slow --at temp=27
+   --samples 40`` and ``signoff sim signoff/agatrickle.toml power --corner
+   tt``. Mended.
 
 The trim array had 1.2 mV of offset at code 0
    A NAND drove each trim plate, so the impedance seen from the drain node
@@ -237,3 +296,19 @@ The nominal step fit read c = −1.0 µV
    −1.03 µV with a standard error of 0.2 µV. The runs are now two mirror
    pairs, with v1, the input and the bits negated, so a circuit without
    mismatch must fit c = 0.
+
+The comparator bench decided before the drain nodes had settled
+   The bench took its first decision 0.8 ns after the supply and trim
+   ramps, while the drain nodes were still charging. On the comparator as
+   drawn before the trim change, the code 15 threshold of that evaluation
+   lay 0.21 mV under that of the next one (13.57 against 13.78 mV at slow
+   and 27 °C, extracted, read by a scratch script on the netlists of the
+   resolve run, not kept), and 1.1 to 1.4 mV under it with 1.5 times larger
+   units. The clock now stays high for 5.75 ns after the ramps, about one
+   reset phase of the running modulator. The first evaluation then reads
+   13.80 mV, 0.04 mV from the second, and a wait 5 ns longer moves it by
+   0.015 mV. On the schematic the codes ±15 moved from ±24.80 to ±24.93 mV
+   and code 0 stayed at −0.01 mV (``signoff sim signoff/agatrickle.toml
+   resolve --corner slow --at temp=27 --schematic``). The noise bench takes
+   the same supply, clock and loads. The longer runs cost the trim bench
+   about 147 s a sample (40 samples at slow, three at once).
