@@ -58,7 +58,7 @@ Some block budgets are not met, and signoff/pending lists each with its figure. 
 | vinp, vinn | in | differential input, common mode 0.6 V, full scale ±0.8 V |
 | vrefp, vrefn | in | references, 1.0 V and 0.2 V |
 | clk | in | 100 MHz clock; clk high is the integration phase |
-| rst_n | in | preset while low; hold it low for 32 cycles after power-up |
+| rst_n | in | preset while low; hold it low for at least 16 cycles once the supply is up |
 | trim4 | in | trim sign: high loads the + drain node |
 | trim3 … trim0 | in | trim magnitude, 8, 4, 2 and 1 units |
 | dout | out | bitstream, changes just after the clk rise |
@@ -75,7 +75,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 After cloning, two commands do everything:
 
     make tb                # whole modulator, 256 cycles after preset at +0.4 V (CORNER= VDD= TEMP= VIN=)
-    make test              # pytest, then signoff run on every configuration, then signoff/pending
+    make test              # pytest, signoff run on every configuration, the seconds of each run, signoff/pending
 
 `make tb` prints the ones count and density of each run. At tt it also runs the −0.6 V input of the ones_density_negative row. With VIN set, the rows' verdicts that signoff prints compare another input with their limits, so a missed row there says nothing about the design.
 
