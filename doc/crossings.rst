@@ -275,3 +275,49 @@ Resolve bench at its own two temperatures where the crossing sets none
      - 40.2, 49.2
 
 The comparator resolves well inside 2.0 ns at every crossing.
+
+Common mode in the loop
+-----------------------
+
+The common_mode bench runs 256 cycles at each input and corner and reads the
+C_SH bottoms in track against the reference midpoint, and v1. These runs are on
+the extracted integrator and comparator with the second sampler attempt
+(``signoff sim signoff/agatrickle.toml common_mode --corner C --at vin=V``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - bottoms (mV)
+     - v1 (mV)
+   * - tt, +0.8 V
+     - −2.5 to +6.4
+     - 595.8 to 597.0
+   * - tt, 0 V
+     - −4.3 to +0.8
+     - 596.9 to 598.6
+   * - tt, −0.8 V
+     - −2.6 to +6.5
+     - 596.2 to 597.1
+   * - slow, +0.8 V
+     - −4.7 to −1.5
+     - 583.0 to 597.9
+   * - slow, 0 V
+     - −10.8 to −7.7
+     - 583.1 to 601.9
+   * - slow, −0.8 V
+     - −4.8 to −1.4
+     - 583.1 to 598.3
+   * - fast, +0.8 V
+     - +0.5 to +15.8
+     - 585.8 to 596.8
+   * - fast, 0 V
+     - −0.5 to +12.4
+     - 587.8 to 597.1
+   * - fast, −0.8 V
+     - −1.5 to +15.8
+     - 586.4 to 597.1
+
+Every run holds the bottoms within ±25 mV and v1 within 0.6 V ± 30 mV. Resolve
+was run at the worst v1 common mode of the first anchor (587 and 617 mV) and
+not again at 583 mV.

@@ -138,8 +138,12 @@ name the schematic or the extracted layout and the bench that made them.
        −32 mV (tt, 0 V), −40 mV (slow, 0 V) and +28 mV (slow, ±0.8 V), and v1
        stays within 587.6 to 616.6 mV over 256 cycles. The power row then
        read 253.3 µW at tt on the extracted core, so the legs are now
-       2 × 40 kΩ, and the common-mode runs were not repeated with them.
-       Open in signoff/pending.
+       2 × 40 kΩ, with which the bottoms read −37.4 mV (tt, 0 V) and
+       +35.0 mV (slow, −0.8 V). The compensation capacitors now have their
+       own driver off phi2db, and the anchor switches are NMOS devices gated
+       from the short's boot nodes (Design failures, Sampler). All nine runs
+       then read the bottoms within −10.8 to +15.8 mV and v1 within 583.0 to
+       601.9 mV on the extracted core. Mended.
      - common_mode bench at three inputs and three corners; resolve at
        587 mV (1.144 ns) and 617 mV (1.087 ns), slow, −20 °C, schematic.
    * - L2, V2
@@ -202,9 +206,11 @@ name the schematic or the extracted layout and the bench that made them.
      - The trim range may not hold the comparator's 3σ plus the loop offset.
      - moderate
      - On the extracted comparator the codes ±15 reached only ±13.6 mV at
-       slow and 27 °C, against 15.8 mV (3σ) plus 4.1 mV. A first attempt
-       with units 1.5 times larger reached 16.2 mV and was taken back (Design
-       failures, Comparator). Open in signoff/pending.
+       slow and 27 °C, against 17.1 mV (3σ) plus 4.1 mV. The comparator bench
+       now decides on a settled precharge, and the input pair is 4u/0.6u
+       (2.4 µm² a device). The codes ±15 reach +21.87 and −22.00 mV on the
+       extraction, against 3 × 4.96 mV plus 4.1 mV, that is 19.0 mV (Design
+       failures, Comparator, three attempts).
      - resolve at slow, 27 °C (threshold_plus15_mv); trimmed_offset.
    * - V6
      - An α row has no margin.

@@ -107,15 +107,20 @@ The bottom common mode left its window in the loop
      charge does. The anchor switches are single NMOS devices gated from
      the short's boot nodes. Intermediate steps were fitted from 52-cycle
      runs of a scratch deck, not kept. On the extracted core the
-     common_mode bench now reads the bottoms within −10.8 to −7.7 mV (slow,
-     0 V), −4.7 to −1.5 mV (slow, +0.8 V), −4.8 to −1.4 mV (slow, −0.8 V),
-     −0.5 to +12.4 mV (fast, 0 V) and +0.5 to +15.8 mV (fast, +0.8 V), and
-     v1 within 583.0 to 601.9 mV. The power row reads 244.4 µW at tt
-     (``signoff sim signoff/agatrickle.toml power --corner tt``). The runs
-     at tt and at fast with −0.8 V are listed in signoff/pending with their
-     state. The step bench at tt now fits c = −0.86 ± 0.07 µV on the
-     nominal circuit (−0.28 ± 0.13 µV before), a loop offset of −0.33 mV
-     that the trim covers, and its cause is not found yet.
+     common_mode bench now reads the bottoms within −2.5 to +6.4 mV (tt,
+     +0.8 V), −2.6 to +6.5 mV (tt, −0.8 V), −10.8 to −7.7 mV (slow, 0 V),
+     −4.7 to −1.5 mV (slow, +0.8 V), −4.8 to −1.4 mV (slow, −0.8 V), −0.5 to
+     +12.4 mV (fast, 0 V), +0.5 to +15.8 mV (fast, +0.8 V) and −1.5 to
+     +15.8 mV (fast, −0.8 V), and v1 within 583.0 to 601.9 mV. The power row
+     reads 244.4 µW at tt (``signoff sim signoff/agatrickle.toml power
+     --corner tt``). At tt and 0 V the run did not finish inside signoff's 30
+     minutes while nine runs shared the cores. Run again alone, it reads
+     the bottoms within −4.3 to +0.8 mV and v1 within 596.9 to 598.6 mV.
+     Mended. The step bench now fits c = −0.86 ± 0.07 µV (tt),
+     −1.83 ± 0.29 µV (slow) and −0.54 ± 0.05 µV (fast) on the nominal
+     circuit (−0.28 ± 0.13 µV at tt before), loop offsets of −0.33, −1.19
+     and −0.12 mV that the trim covers. Its cause is not found yet, and it
+     is listed in signoff/pending (step_nominal_c).
 
 Sampler and reference power over budget
    The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 58 to

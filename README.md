@@ -15,41 +15,63 @@ Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim. The integr
 
 ## Results
 
-The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` makes on a clean clone, with fixed seeds. The power figure comes from `signoff sim signoff/agatrickle.toml power --corner tt` on the same netlists after the anchor change that followed that run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
+The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 7b79c52, with fixed seeds. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.746 (191) | 0.746 (191) | tb |
-| ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.125 (32) | | | tb |
-| hold_drift, zero input | ≤ 5 % | 0.48 % | 0.08 % | 0.56 % | hold |
-| resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.29 ns (−20 °C), 1.12 ns (85 °C) | | resolve |
+| ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.742 (190) | 0.746 (191) | tb |
+| ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.129 (33) | | | tb |
+| hold_drift, zero input | ≤ 5 % | 0.45 % | 0.34 % | 0.53 % | hold |
+| resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.39 ns (−20 °C), 1.29 ns (85 °C) | | resolve |
 | trimmed_offset, 40 samples, 27 °C | ≥ 38 of 40 within ±1.5 mV | | 40 of 40 | | trim |
 | trimmed_offset_stretch, within ±1.0 mV | ≥ 38 of 40 | | 40 of 40 | | trim |
-| power, supply and references | ≤ 250 µW | 245.8 µW | | | power |
+| power, supply and references | ≤ 250 µW | 245.0 µW | | | power |
 | startup, cycles until both boot capacitors hold | ≤ 8 | 1 | 1 | 1 | startup |
 
 More figures of the same runs:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| supply and reference power | 222.0 and 23.7 µW | | | power |
-| fixed drift a cycle (drift_fixed_uv) | 0.64 µV | 0.70 µV | −1.00 µV | hold |
-| v1 common mode after preset | 599 mV | 593 mV | 598 mV | startup |
-| untrimmed offset, 40 samples | | σ 5.70 mV, −11.5 to 13.5 mV | | trim |
-| trimmed offset, 40 samples | | σ 0.27 mV, −0.83 to 0.48 mV | | trim |
-| threshold at code +15 | | 11.5 mV (−20 °C), 16.4 mV (85 °C) | | resolve |
+| supply and reference power | 224.0 and 21.0 µW | | | power |
+| fixed drift a cycle (drift_fixed_uv) | 0.74 µV | 0.71 µV | −0.64 µV | hold |
+| v1 common mode after preset | 595.5 mV | 581.6 mV | 595.6 mV | startup |
+| untrimmed offset, 40 samples | | σ 4.96 mV, −9.99 to 9.05 mV | | trim |
+| trimmed offset, 40 samples | | σ 0.47 mV, −0.70 to 0.89 mV, codes −6 to 7 | | trim |
+| threshold at code +15 and −15 | | +18.9 and −19.0 mV (−20 °C), +25.9 and −26.0 mV (85 °C) | | resolve |
 
-The drawn cells' own rows, from `make pex` on their extraction: the integrator's hold drift in the step bench, where no comparator kicks, is 0.34 % (tt), 0.15 % (slow) and 0.47 % (fast), and its a_in/a_fb is 1.007, 0.997 and 1.006. The comparator's resolve time is 1.29 ns and 1.12 ns at slow. The comparator noise is an estimate from .noise on the schematic: 410 µV (tt), 302 µV (slow) and 555 µV (fast) a decision (noise bench).
+At 27 °C the codes ±15 reach +21.87 and −22.00 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch, 19.0 mV.
+
+The drawn cells' own rows, from `make pex` in the same `make test`: the integrator's hold drift in the step bench, where no comparator kicks, is 0.35 % (tt), 0.14 % (slow) and 0.47 % (fast), and its a_in/a_fb is 0.997, 0.986 and 0.997. The comparator's resolve time is 1.39 ns and 1.29 ns at slow. The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
+
+The same step runs fit a fixed charge c of −0.86 µV (tt), −1.83 µV (slow) and −0.54 µV (fast) a cycle on the nominal circuit, a loop offset c/α of −0.33, −1.19 and −0.12 mV. A nominal circuit should read zero here, so this is listed in signoff/pending.
 
 The rows of the real-number model and the decimator are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
 
 The tb count at +0.4 V and tt was compared once, on the schematic before this layout, between the default tolerance (reltol 1e-4) and reltol 1e-5 (the tb_fine deck). Both gave 194 ones in 256.
 
+## Run times
+
+`make test` prints the seconds of every simulation run after the sign-off (`make times`). Each run is one single-threaded ngspice process, and the modulator's configuration ran eight at a time on eight cores, so these wall-clock figures stand for the CPU time of each run. They are from the clean-clone `.ci/run` of commit 7b79c52.
+
+| Configuration | Bench | Runs | Seconds a run |
+|---|---|---|---|
+| agatrickle | tb | tt, slow, fast, tt at −0.6 V | 1603, 1697, 1523, 1579 |
+| agatrickle | hold | tt, slow, fast | 289, 317, 281 |
+| agatrickle | power | tt | 416 |
+| agatrickle | startup | tt, slow, fast | 56, 72, 63 |
+| agatrickle | resolve | slow at −20 and 85 °C | 273, 261 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 136 to 204, 6988 in all |
+| agatrickle | fault resistor_after_switch | make layout and hold at slow | 240 for the check |
+| integrator | step | tt, slow, fast | 616, 595, 567 |
+| comparator | resolve | slow at −20 and 85 °C | 271, 262 |
+
+The whole `.ci/run` took 2860 s, against a 22-minute target. The spec check of the modulator alone took 1984 s, because every 256-cycle tb run takes 1500 to 1700 s and the trim bench, which now waits a whole reset phase before each decision, takes about 7000 s of CPU over its 40 samples. A common-mode run and three noise runs shared the cores with the last 15 minutes of that run. The target is missed and listed in signoff/pending.
+
 ## Known limits
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The rows of each drawn cell's own configuration are met on its extraction, but signoff holds them open while the benches drive them through undrawn blocks.
 
-Some block budgets are not met, and signoff/pending lists each with its figure. The C_SH bottoms, anchored in track, still leave their ±25 mV window by up to 40 mV, although v1 stays within 0.6 V ± 30 mV at every corner over 256 cycles. At low supply with bcs passives the preset leaves v1's common mode up to 51 mV high. α at the slow corner is below its budget, because the equalisers clear the charge of the junction x and the SW_IN channel every hold. That also makes the loop leak three times faster than α. Each of these is described in Design failures, under doc/.
+Some block budgets are not met, and signoff/pending lists each with its figure. α at the slow corner is below its budget, because the equalisers clear the charge of the junction x and the SW_IN channel every hold. That also makes the loop leak three times faster than α. The step bench fits a fixed charge on the nominal circuit, a loop offset of −0.12 to −1.19 mV whose cause is not found yet, and the whole `.ci/run` takes longer than its 22-minute target. The C_SH bottoms now stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
