@@ -1,28 +1,31 @@
+import math
 import os
+import re
 from pathlib import Path
 
 from agatrickle.measure import crossings, value_at
-from agatrickle.ngspice_shared import Ngspice, SimulationError
+from agatrickle.ngspice_shared import Ngspice, SimulationError, fell_back
 from agatrickle import search
 
 # TIMING
-# The clock stays high for 5.75 ns after the supply and trim ramps, so the first evaluation starts
-# from a precharge as settled as that of every later one. With 0.8 ns there, trim units 1.5
-# times larger left the first threshold up to 1.4 mV under the second.
-RAMP = 2e-9
+# The supply, the trims and clk stand at their levels from t = 0, so the run starts from the
+# operating point of the precharge and the first evaluation follows at once.
 PERIOD = 10e-9
 EDGE = 50e-12
-FIRST_EVALUATION = 8e-9  # phi2 rises
+FIRST_EVALUATION = 0.5e-9  # phi2 rises
 SECOND_EVALUATION = FIRST_EVALUATION + PERIOD
 DECISION_TIME = FIRST_EVALUATION + 3e-9
 INPUT_STEP = FIRST_EVALUATION + 5.5e-9  # after the first reset has begun
 KICKBACK_AFTER = FIRST_EVALUATION + 7e-9  # 2 ns into the reset that follows the first evaluation
 RESOLVE_STOP = SECOND_EVALUATION + 3e-9
+SOURCE = 50  # ohm, in front of each 10 pF input capacitor
+FLOATING = 1e8  # ohm, the kickback run's source, so the 10 pF keep their operating-point charge
+TRIMS = ("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0")
 
 
 def clock_wave(stop=RESOLVE_STOP):
-    """PWL of clk: high from the supply ramp, then a 50 % clock whose falls lead each evaluation by 0.25 ns."""
-    points = ["0 0", f"{RAMP:.4g} {{vdd}}"]
+    """PWL of clk: high from t = 0, then a 50 % clock whose falls lead each evaluation by 0.25 ns."""
+    points = ["0 {vdd}"]
     edge, level = FIRST_EVALUATION - 0.25e-9, "{vdd}"
     while edge < stop:
         following = "0" if level != "0" else "{vdd}"
@@ -31,9 +34,14 @@ def clock_wave(stop=RESOLVE_STOP):
     return f"pwl({' '.join(points)})"
 
 
+def input_wave(before, after):
+    """PWL points of one input: before until the step inside the first reset, then after."""
+    return f"0 {before:.9g} {INPUT_STEP:.4g} {before:.9g} {INPUT_STEP + EDGE:.4g} {after:.9g}"
+
+
 # SHARED DECK PARTS
 # The noise bench repeats the supply, clock and loads of this deck.
-SUPPLY = f"vsupply vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})"
+SUPPLY = "vsupply vdd 0 {vdd}"
 
 CLOCK = f"""\
 * CLOCK THROUGH THE CLOCK GENERATOR
@@ -52,39 +60,64 @@ xdut inp inn phi2 trim4 trim3 trim2 trim1 trim0 qp qn vdd 0 comparator
 cw_phi2 phi2 0 30f
 cw_qp qp 0 10f
 cw_qn qn 0 10f
+
+* SR LATCH STATE
+* A nodeset on qp did not survive the gmin stepping of a cold operating point, which may leave the
+* SR latch anywhere. The operating point holds qp high, the state that a ramped supply left.
+.ic v(qp)={vdd} v(qn)=0
 """
 
 # BENCH
-# The source resistance is a parameter so that the kickback run can float the 10 pF
-# capacitors. At 100 Mohm they keep their operating-point charge for the whole run.
-# The input moves to vd after the first reset has begun.
+# Every run sets its sources with alter, because a reset parses the kit's models again and took
+# about 1 s of each run. The common mode is 0.6 V unless the run sets vcm (signoff sim --at
+# vcm=...), and the input moves after the first reset has begun.
 DECK = """\
 * comparator bench
 .include {header}
 .include {netlist}
-.param vd=0 vpre=0 rsource=50 t4=0 t3=0 t2=0 t1=0 t0=0 vcm={common}
 
 * SUPPLY AND TRIM
 {supply}
-vtrim4 trim4 0 pwl(0 0 {ramp} {{t4*vdd}})
-vtrim3 trim3 0 pwl(0 0 {ramp} {{t3*vdd}})
-vtrim2 trim2 0 pwl(0 0 {ramp} {{t2*vdd}})
-vtrim1 trim1 0 pwl(0 0 {ramp} {{t1*vdd}})
-vtrim0 trim0 0 pwl(0 0 {ramp} {{t0*vdd}})
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 {clock}
 * INPUTS ON 10 PF
-* The common mode is 0.6 V unless the run sets vcm (signoff sim --at vcm=...).
-vinp sourcep 0 pwl(0 {{vcm+vpre/2}} {step} {{vcm+vpre/2}} {moved} {{vcm+vd/2}})
-vinn sourcen 0 pwl(0 {{vcm-vpre/2}} {step} {{vcm-vpre/2}} {moved} {{vcm-vd/2}})
-rinp sourcep inp {{rsource}}
-rinn sourcen inn {{rsource}}
+vinp sourcep 0 pwl({plus})
+vinn sourcen 0 pwl({minus})
+rinp sourcep inp {source}
+rinn sourcen inn {source}
 cinp inp 0 10p
 cinn inn 0 10p
 
-{loads}.save v(phi2) v(qp) v(qn) v(inp) v(inn)
+{loads}.include {start}
+.save v(phi2) v(qp) v(qn) v(inp) v(inn) v(xdut.tail)
 .end
 """
+
+WRITTEN_NODE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", re.I)
+
+
+def nodesets(written):
+    """.nodeset lines from the .ic lines of node voltages that ngspice's wrnodev writes."""
+    lines = []
+    for line in written.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = WRITTEN_NODE.fullmatch(line.strip())
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimulationError(f"not a node voltage: {line.strip()[:60]!r}")
+        lines.append(f".nodeset v({match[1]})={match[2]}")
+    if not lines:
+        raise SimulationError("no node voltage to start from")
+    return "\n".join(lines) + "\n"
 
 
 class ComparatorBench:
@@ -93,30 +126,59 @@ class ComparatorBench:
     def __init__(self, folder=None, header=None, netlist=None, vdd=None):
         self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
         self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+        self.common = float(os.environ.get("SIGNOFF_VCM", "0.6"))
         deck = self.folder / "comparator_bench.sp"
-        common = float(os.environ.get("SIGNOFF_VCM", "0.6"))
+        start = self.folder / "comparator_start.sp"
         deck.write_text(DECK.format(header=header or os.environ["SIGNOFF_HEADER"],
-                                    netlist=netlist or os.environ["SIGNOFF_NETLIST"], common=common,
-                                    supply=SUPPLY, clock=CLOCK, loads=LOADS, ramp=f"{RAMP:.4g}",
-                                    step=f"{INPUT_STEP:.4g}", moved=f"{INPUT_STEP + EDGE:.4g}"))
+                                    netlist=netlist or os.environ["SIGNOFF_NETLIST"],
+                                    supply=SUPPLY, clock=CLOCK, loads=LOADS, start=start, source=SOURCE,
+                                    plus=input_wave(self.common, self.common),
+                                    minus=input_wave(self.common, self.common)))
+        start.write_text("* none yet\n")
         self.log = open(self.folder / "ngspice.log", "w")
         self.spice = Ngspice(log=self.log)
         self.spice.command(f"source {deck}")
         self.runs = 0
 
-    def _run(self, stop, **parameters):
-        for name, value in parameters.items():
-            self.spice.command(f"alterparam {name}={value:.9g}")
-        self.spice.command("reset")
-        self.spice.command(f"tran 5p {stop:.4g} 0 20p")
-        self.runs += 1
-        names = ("time", "phi2", "qp", "qn", "inp", "inn")
-        traces = {name: self.spice.vector(name) for name in names}
-        self.spice.command("destroy all")
-        return traces
+        # OPERATING POINT GUESS
+        # Newton fails on the precharge from a cold start, and gmin stepping then takes about
+        # 220 iterations. The operating point at code 0 and zero input is kept as nodesets, which
+        # only steer the start, and later runs converge in 4 to 25 iterations.
+        if fell_back(self.spice.command("op")):
+            raise SimulationError("the operating point fell back to a transient one")
+        written = self.folder / "comparator_operating_point.sp"
+        self.spice.command(f"wrnodev {written}")
+        guess = nodesets(written.read_text())
 
-    def _code(self, code):
-        return dict(zip(("t4", "t3", "t2", "t1", "t0"), search.trim_bits(code)))
+        # TAIL AFTER A RESET
+        # In precharge the tail floats and creeps up through the pair. It reaches about 0.38 V in
+        # a reset phase but 0.65 V at the operating point, where the code 15 threshold read
+        # 0.2 mV above that of a later evaluation. Every run therefore starts the tail at its
+        # level one period after an evaluation at code 0 and zero input.
+        traces = self._run(PERIOD, 0.0, 0.0, 0)
+        self.tail = traces["tail"][-1]
+        start.write_text(guess + f".ic v(xdut.tail)={self.tail:.6g}\n")
+        self.spice.command("remcirc")
+        self.spice.command(f"source {deck}")
+        self.runs = 0
+
+    def _run(self, stop, differential, precondition, code, source=SOURCE):
+        self.spice.command(f"alter @vinp[pwl] = [ {input_wave(self.common + precondition / 2, self.common + differential / 2)} ]")
+        self.spice.command(f"alter @vinn[pwl] = [ {input_wave(self.common - precondition / 2, self.common - differential / 2)} ]")
+        for name in ("rinp", "rinn"):
+            self.spice.command(f"alter {name} resistance = {source:.6g}")
+        for name, bit in zip(TRIMS, search.trim_bits(code)):
+            self.spice.command(f"alter {name} dc = {bit * self.vdd:.6g}")
+        printed = self.spice.command(f"tran 5p {stop:.4g} 0 20p")
+        self.runs += 1
+        if fell_back(printed):
+            raise SimulationError("the operating point fell back to a transient one, so the precharge is not settled")
+        names = ("time", "phi2", "qp", "qn", "inp", "inn", "xdut.tail")
+        traces = {name.removeprefix("xdut."): self.spice.vector(name) for name in names}
+        self.spice.command("destroy all")
+        if abs(traces["qp"][0] - traces["qn"][0]) < self.vdd / 2:
+            raise SimulationError("the SR latch starts between its states")
+        return traces
 
     def threshold(self, code, span, steps):
         """Differential input at which the decision turns high, searched from -span to +span."""
@@ -124,7 +186,7 @@ class ComparatorBench:
 
     def decide(self, differential, code=0):
         """True when qp is high after the first evaluation with this differential input."""
-        traces = self._run(DECISION_TIME, vd=differential, vpre=differential, rsource=50, **self._code(code))
+        traces = self._run(DECISION_TIME, differential, differential, code)
         final = traces["qp"][-1] - traces["qn"][-1]
         if abs(final) < self.vdd / 2:
             raise SimulationError(f"the latch is unresolved at {differential * 1e3:.4f} mV, code {code}")
@@ -136,7 +198,7 @@ class ComparatorBench:
         high is the decision expected there (qp rising). The first evaluation, at precondition,
         must leave the latch in the other state.
         """
-        traces = self._run(RESOLVE_STOP, vd=differential, vpre=precondition, rsource=50, **self._code(code))
+        traces = self._run(RESOLVE_STOP, differential, precondition, code)
         times, level = traces["time"], self.vdd / 2
         edges = [time for time in crossings(times, traces["phi2"], level, True) if time > SECOND_EVALUATION - 1e-9]
         if not edges:
@@ -150,7 +212,7 @@ class ComparatorBench:
 
     def kickback(self, differential, code=0):
         """Change of the differential input over one evaluation and reset, on floating 10 pF."""
-        traces = self._run(KICKBACK_AFTER + 0.1e-9, vd=differential, vpre=differential, rsource=1e8, **self._code(code))
+        traces = self._run(KICKBACK_AFTER + 0.1e-9, differential, differential, code, FLOATING)
         times = traces["time"]
 
         def difference(time):

@@ -10,6 +10,10 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.I)
 
+# A failed operating point is silently replaced by a transient one, which can leave latches
+# metastable, so benches that start from the operating point look for its note.
+FALLBACK = re.compile(r"transient op", re.I)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -31,6 +35,11 @@ BACKGROUND_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int,
 def errors(lines):
     """The lines that make a simulation's results worthless."""
     return [line.strip() for line in lines if ERROR.search(line)]
+
+
+def fell_back(lines):
+    """True when ngspice replaced a failed operating point by a transient one."""
+    return any(FALLBACK.search(line) for line in lines)
 
 
 class Ngspice:

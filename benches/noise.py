@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from agatrickle import noise
 from agatrickle.comparator_bench import CLOCK, LOADS, SECOND_EVALUATION, SUPPLY
-from agatrickle.ngspice_shared import Ngspice, SimulationError
+from agatrickle.ngspice_shared import Ngspice, SimulationError, fell_back
 
 EVALUATION = SECOND_EVALUATION - 1e-9  # the second evaluation, after a whole reset phase
 STOP = SECOND_EVALUATION + 1e-9
@@ -17,7 +16,6 @@ PAIR = ("n.xdut.xinputp.nsg13_lv_nmos", "n.xdut.xinputn.nsg13_lv_nmos")
 LATCH_PMOS = "n.xdut.xlatchpp.nsg13_lv_pmos"
 LATCH_NMOS = ("n.xdut.xlatchnp.nsg13_lv_nmos", "n.xdut.xlatchnn.nsg13_lv_nmos")
 LATCH_LEAK = 0.01  # latch current as a share of the pair's, below which the latch is not regenerating
-FALLBACK = re.compile(r"transient op", re.I)
 
 # TRANSIENT
 # Supply, clock, inputs and loads as in the comparator bench, with the drain nodes saved.
@@ -108,15 +106,14 @@ class NoiseBench:
         return self.spice.vector("probe")[0]
 
     def _operating_point(self):
-        printed = self.spice.command("op")
-        fallback = [line for line in printed if FALLBACK.search(line)]
-        if fallback:
-            raise SimulationError(f"the operating point fell back to a transient one: {fallback[0].strip()}")
+        if fell_back(self.spice.command("op")):
+            raise SimulationError("the operating point fell back to a transient one")
 
     def transient(self):
         self._deck("noise_transient.sp", TRANSIENT, supply=SUPPLY, clock=CLOCK, loads=LOADS,
                    plus=0.6 + OVERDRIVE / 2, minus=0.6 - OVERDRIVE / 2)
-        self.spice.command(f"tran 5p {STOP:.4g} 0 20p")
+        if fell_back(self.spice.command(f"tran 5p {STOP:.4g} 0 20p")):
+            raise SimulationError("the transient started from a transient operating point, so the precharge is not settled")
         path = self.folder / "noise_transient.txt"
         self.spice.command(f"wrdata {path} v(phi2) v(xdut.drainp) v(xdut.drainn)")
         self.spice.command("destroy all")

@@ -317,3 +317,28 @@ The comparator bench decided before the drain nodes had settled
    resolve --corner slow --at temp=27 --schematic``). The noise bench takes
    the same supply, clock and loads. The longer runs cost the trim bench
    about 147 s a sample (40 samples at slow, three at once).
+
+The comparator benches spent most of each decision waiting
+   Every decision ramped the supply, held the precharge for 5.75 ns with a
+   20 ps maximum step and parsed the kit's models again at reset, so the
+   trim bench took about 175 s of CPU a sample and the resolve bench about
+   280 s a run. The deck now starts from the operating point of the
+   precharge and evaluates at 0.5 ns, and every run sets its sources with
+   alter. The floating tail reaches only about 0.38 V in a reset phase but
+   0.65 V at the operating point, where the code 15 threshold read
+   22.04 mV against 21.83 mV for a later evaluation (slow, 27 °C,
+   extracted). Each process therefore runs one evaluation and reset first
+   and starts every run's tail at that level, and the operating point holds
+   qp high, the state the ramp left. A run fails if ngspice falls back to a
+   transient operating point or the SR latch starts between its states.
+   A decision now takes 1.16 s of CPU against 4.45 s, a trim sample 57 s
+   against 179 s and a resolve run 122 s against 280 s. The thresholds at
+   codes 0 and ±15 moved by at most one search step (19.5 µV), resolve by at
+   most 2 ps, the four trim samples kept their offsets and codes, and the
+   noise estimate reads 349.7 µV against 349.9 µV (``signoff sim
+   signoff/agatrickle.toml resolve --corner slow --at temp=T``, ``trim
+   --corner slow --at temp=27 --samples 4``, ``noise --corner slow
+   --schematic``, extracted comparator except the noise run). The first
+   evaluation reads 19.5 to 39 µV above the second, and exactly the
+   second's values with the SR latch held in the other state, so the
+   difference is the previous decision and not the precharge. Mended.
