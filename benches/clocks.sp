@@ -57,18 +57,20 @@ xleq4 mid eq_load_n mid vdd_load sg13_lv_pmos w=3u l=0.13u
 * PHI2 LOAD, COMPARATOR CLOCK AND BOTTOM SHORT
 xlct 0 phi2 0 0 sg13_lv_nmos w=3u l=0.13u
 xlcr vdd_load phi2 vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xlbs1 mid phi2 mid 0 sg13_lv_nmos w=4u l=0.13u
+xlbsn mid phi2 mid 0 sg13_lv_nmos w=2u l=0.13u   ; short gate controls
+xlbsp mid phi2 mid vdd_load sg13_lv_pmos w=2u l=0.13u
 xlbsin phi2_load_n phi2 0 0 sg13_lv_nmos w=1u l=0.13u
 xlbsip phi2_load_n phi2 vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xlbs2 mid phi2_load_n mid vdd_load sg13_lv_pmos w=4u l=0.13u
+xlbs2 mid phi2_load_n mid 0 sg13_lv_nmos w=4u l=0.13u   ; short pulldowns
 
-* PHI2D LOAD, BOOTSTRAP DRIVERS
-xlbd1n bootp phi2d 0 0 sg13_lv_nmos w=2u l=0.13u
-xlbd1p bootp phi2d vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xlbd2n bootn phi2d 0 0 sg13_lv_nmos w=2u l=0.13u
-xlbd2p bootn phi2d vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-cboot1 bootp 0 5f
-cboot2 bootn 0 5f
+* PHI2D LOAD, BOOTSTRAP CONTROLS AND THE LOCAL INVERTER
+xlbcn mid phi2d mid 0 sg13_lv_nmos w=2u l=0.13u
+xlbcp mid phi2d mid vdd_load sg13_lv_pmos w=2u l=0.13u
+xlbdin phi2d_load_n phi2d 0 0 sg13_lv_nmos w=1u l=0.13u
+xlbdip phi2d_load_n phi2d vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
+xlbd2 mid phi2d_load_n mid 0 sg13_lv_nmos w=8u l=0.13u   ; boot and gate pulldowns
+xlbd3n comp_load_n phi2d_load_n 0 0 sg13_lv_nmos w=1u l=0.13u   ; compensation driver
+xlbd3p comp_load_n phi2d_load_n vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
 
 * FBP AND FBN LOADS, BOTTOM-PLATE SWITCHES
 xlfp1 mid fbp mid 0 sg13_lv_nmos w=12u l=0.13u

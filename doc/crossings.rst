@@ -52,39 +52,44 @@ the fast corner at −20 °C.
      - clk to dout (ps)
    * - slow, 85 °C
      - 4.637
-     - 0.744
+     - 0.747
      - 0.351
      - 35.5 to 35.6
-     - 85.0 to 85.7
+     - 82.8 to 83.2
      - 404 to 454
    * - fast, 1.08 V
      - 4.729
-     - 0.513
+     - 0.515
      - 0.229
      - 24.5 to 24.6
-     - 52.3 to 52.5
+     - 50.5 to 50.8
      - 254 to 290
    * - fast, −20 °C
      - 4.835
-     - 0.331
+     - 0.333
      - 0.148
      - 16.2 to 16.3
-     - 35.3 to 35.5
+     - 34.3 to 34.4
      - 173 to 196
    * - ss_bcs
      - 4.647
-     - 0.729
-     - 0.349
+     - 0.732
+     - 0.348
      - 34.3 to 34.5
-     - 86.0 to 86.3
+     - 83.8 to 84.2
      - 408 to 455
    * - ff_wcs
      - 4.835
-     - 0.331
+     - 0.333
      - 0.148
      - 16.2 to 16.3
-     - 35.3 to 35.5
+     - 34.3 to 34.4
      - 173 to 196
+
+These runs load phi2 and phi2d with the gates of the sampler as it now stands
+(the compensation driver off phi2db and the short's gate controls). Against the
+earlier load model the phi2d lag fell by 1 to 3 ps and nothing else moved by
+more than 4 ps.
 
 Preset and feedback gating were correct in every run (preset_ok = 1,
 fb_ok = 1). T1 stays above its 4.6 ns budget, and eq stays within 50 ps ahead
@@ -319,5 +324,27 @@ the extracted integrator and comparator with the second sampler attempt
      - 586.4 to 597.1
 
 Every run holds the bottoms within ±25 mV and v1 within 0.6 V ± 30 mV. Resolve
-was run at the worst v1 common mode of the first anchor (587 and 617 mV) and
-not again at 583 mV.
+was run at the lowest v1 common mode seen, 583 mV, on the extracted comparator
+with the clock generator's schematic::
+
+   signoff sim signoff/agatrickle.toml resolve --corner slow --at vcm=0.583
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - resolve (ns)
+     - threshold at codes 0, +15, −15 (mV)
+     - kickback (µV)
+   * - −20 °C
+     - 1.434
+     - −0.05, +17.74, −17.86
+     - −0.46
+   * - 85 °C
+     - 1.322
+     - −0.07, +24.76, −24.89
+     - −0.40
+
+At 0.6 V the same runs read 1.39 and 1.29 ns, so the lower common mode costs
+about 0.04 ns against the 2.0 ns limit. These runs used the comparator bench
+as it stood before its operating-point start.
