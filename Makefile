@@ -16,7 +16,7 @@ DRAWN := integrator comparator
 # judged against the rows' limits, so a missed row there only means another input.
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: all setup tb mc mc-loop crossings layout pex pytest test times pending clean
+.PHONY: all setup tb mc mc-loop crossings layout pex pytest signoff test times pending clean
 
 all: test
 
@@ -71,31 +71,47 @@ build/layout/integrator.gds: layout/integrator.tcl layout/resistor_layers.py
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
-# EXTRACTED CORE, EACH DRAWN CELL ON ITS OWN ROW
-# The two cells run side by side. Each keeps to a few cores (DRC is one thread), so together they
-# do not share a core, and each log is printed whole once both have ended.
-pex: layout
+# SIGN-OFF RUNS SIDE BY SIDE
+# Each configuration writes its own log, printed whole once every run has ended, and its CPU
+# time. signoff sizes its jobs to all cores, so runs side by side share them. The configurations
+# of the second list run at a lower priority and take the cores that the others leave idle.
+define side_by_side
 	@mkdir -p build/logs
-	@for cell in $(DRAWN); do \
-		{ $(SIGNOFF) run signoff/$$cell.toml > build/logs/$$cell.log 2>&1; echo $$? > build/logs/$$cell.status; } & \
+	@for config in $(1); do \
+		case " $(2) " in *" $$config "*) niceness=10 ;; *) niceness=0 ;; esac; \
+		{ nice -n $$niceness /usr/bin/time -o build/logs/$$config.time -f "%U %S %e" \
+			$(SIGNOFF) run signoff/$$config.toml > build/logs/$$config.log 2>&1; \
+		  echo $$? > build/logs/$$config.status; } & \
 	done; wait; \
-	status=0; for cell in $(DRAWN); do cat build/logs/$$cell.log; test "$$(cat build/logs/$$cell.status)" = 0 || status=1; done; \
+	status=0; for config in $(1); do cat build/logs/$$config.log; test "$$(cat build/logs/$$config.status)" = 0 || status=1; done; \
 	exit $$status
+endef
+
+# EXTRACTED CORE, EACH DRAWN CELL ON ITS OWN ROW
+pex: layout
+	$(call side_by_side,$(DRAWN))
 
 # TESTS AND SIGN-OFF
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The modulator's tb runs and its planted fault are the longest chain, so it keeps the priority.
+signoff: layout
+	$(call side_by_side,agatrickle $(DRAWN),$(DRAWN))
+
 test: pytest layout
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
-	$(MAKE) --no-print-directory pex || status=1; \
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory times pending; exit $$status
 
 # Wall-clock seconds of each simulation run of the last signoff runs, from its folder's first and
-# last file. A run is one single-threaded process, so where no more runs than cores go at once
-# this is also its CPU time.
+# last file, and the CPU seconds of each whole configuration. Runs side by side can outnumber the
+# cores, so a run's wall time is an upper bound on its CPU time.
 times:
-	@echo "seconds of each run (configuration, bench, corner):"
+	@echo "CPU and wall seconds of each configuration:"
+	@for log in build/logs/*.time; do \
+		awk -v name=$$(basename $$log .time) 'NF == 3 { printf "%6.0f CPU  %6.0f wall  %s\n", $$1 + $$2, $$3, name }' $$log; \
+	done
+	@echo "wall seconds of each run (configuration, bench, corner):"
 	@for run in build/signoff/*/spec/*/*/; do \
 		first=$$(stat -c %Y $$run*.cmd | sort -n | head -1); last=$$(stat -c %Y $$run* | sort -n | tail -1); \
 		echo "$$run" | awk -F/ -v seconds=$$((last - first)) '{ printf "%6d  %s %s %s\n", seconds, $$3, $$5, $$6 }'; \

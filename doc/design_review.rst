@@ -189,7 +189,11 @@ name the schematic or the extracted layout and the bench that made them.
      - serious
      - Presets are 16 cycles in every whole-modulator bench, and hold
        measures 12 cycles. The loop-offset mismatch run is make mc-loop.
-     - the CI log.
+       The tb deck loosens the charge tolerance (compared with tb_fine),
+       hold runs its preset at the default tolerance, the comparator benches
+       start from the precharge operating point, and make signoff runs the
+       three configurations side by side.
+     - the CI log (make times).
    * - V4
      - The hold window cannot measure the loop's fixed charge.
      - moderate
