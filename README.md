@@ -47,7 +47,7 @@ The same step runs fit a fixed charge c of −0.86 µV (tt), −1.83 µV (slow) 
 
 The rows of the real-number model and the decimator are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
 
-The tb count at +0.4 V and tt was compared once, on the schematic before this layout, between the default tolerance (reltol 1e-4) and reltol 1e-5 (the tb_fine deck). Both gave 194 ones in 256.
+The tb count at +0.4 V and tt was compared once, on the schematic before this layout, between the default tolerance (reltol 1e-4) and reltol 1e-5 (the tb_fine deck). Both gave 194 ones in 256. The tb deck now also sets the charge tolerance to 1e-13 C, ten times the default. On the extracted core of commit d1a18d2 at tt, it and the tb_fine deck both gave 191 ones in 256, as did the tb deck at the default charge tolerance in the clean-clone CI of 7b79c52. Four single decisions differ from the tb_fine run, the first in cycle 83. The two decks were run with ngspice directly on the netlist that signoff wrote for tb_fine, because signoff stops a run after 45 minutes and tb_fine took 2663 s alone against 936 s for tb.
 
 ## Run times
 
