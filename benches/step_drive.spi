@@ -48,8 +48,8 @@ xclockgen clk rst_n qp qn phi1 phi1b phi2 phi2d eq pre fbp fbn dout vdd 0 clockg
 
 * COMPARATOR INPUT LOAD
 * The gates of the comparator's input pair without its clocked tail, so nothing kicks v1.
-xloadp 0 v1p 0 0 sg13_lv_nmos w=6u l=0.2u ng=2
-xloadn 0 v1n 0 0 sg13_lv_nmos w=6u l=0.2u ng=2
+xloadp 0 v1p 0 0 sg13_lv_nmos w=4u l=0.6u ng=2
+xloadn 0 v1n 0 0 sg13_lv_nmos w=4u l=0.6u ng=2
 xdoutn dout_load dout 0 0 sg13_lv_nmos w=1u l=0.13u
 xdoutp dout_load dout vdd vdd sg13_lv_pmos w=2u l=0.13u
 

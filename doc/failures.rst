@@ -209,6 +209,39 @@ SW_IN on-resistance over budget at the slow corner
    lowers α by about that much at the slow corner only. Open: the switch is to
    be bootstrapped or widened once the x-node capacitance budget is re-run.
 
+The nominal step fit read a fixed charge on the drawn integrator
+   The step bench fitted c = −0.86 ± 0.07 µV at tt on the extracted
+   integrator and −0.06 ± 0.04 µV on the schematic (``signoff sim
+   signoff/integrator.toml step --corner tt`` and ``signoff sim
+   signoff/agatrickle.toml step --corner tt --schematic``). The metal3 lines
+   from the resistor ends and taps to their tracks cross the axis, so a p
+   line and its n twin need two levels. The first drawing stacked them
+   unevenly, and the sides' nets differed by up to 0.49 fF. The common-mode
+   swing of the C_SH tops at the phi1 start, about −120 mV for 0.3 ns, then
+   reached the two sides differently. Averaging the p/n capacitances of the
+   extraction in a scratch netlist gave −0.04 µV. Each crossing pair now sits
+   symmetrically about a pair that does not cross (at the top shp, rn2, x,
+   rp2, shn from the bank up), every riser at an end has one length, and
+   every track runs as far as its twin. The bench reads +0.012 ± 0.063 µV
+   (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast), extracted. At tt
+   the +0.4 V count is 191 and power is 245.0 µW. Fast is still 2.9 standard
+   errors from zero.
+
+   - Attempt 1 used symmetric levels in the order shn, rp2, x, rn2, shp, the
+     taps 3 between the taps 1, and risers of uneven length. It read
+     +0.219 ± 0.066 µV at tt (same command, extracted).
+   - Attempts 2 to 4 gave each track its twin's length, then equal risers
+     within each pair, then equal risers at each end. They read −0.23, −0.26
+     and −0.29 µV at tt, from a scratch deck of the zero-input mirror pair on
+     the extracted netlist, not kept.
+   - Attempt 5 swapped only the levels of the input pair and read −0.19 µV
+     (same scratch deck). Swapping the tap 2 pair as well gave the drawing
+     that was kept. The final order reads zero partly by cancellation, and
+     other orders moved c at tt by about 0.3 µV.
+   - A wider inverter on the gate of the sampler's PMOS feedback switch (NMOS
+     3 µm to 6 and 9 µm), meant to shorten the common-mode swing, read −0.23
+     and −0.28 µV against −0.26 µV (same scratch deck) and was not kept.
+
 Comparator
 ----------
 
@@ -342,3 +375,10 @@ The comparator benches spent most of each decision waiting
    evaluation reads 19.5 to 39 µV above the second, and exactly the
    second's values with the SR latch held in the other state, so the
    difference is the previous decision and not the precharge. Mended.
+
+The step bench's comparator load did not match the comparator
+   The input pair had become 4u/0.6u while the step bench still loaded v1
+   with 6u/0.2u. The load now matches. At tt on the extracted integrator, c
+   moved from +0.012 to +0.010 µV and a_in from 0.0025864 to 0.002583, and
+   a_in/a_fb (0.99771) and hold_pct (0.348 %) did not change (``signoff sim
+   signoff/integrator.toml step --corner tt``).

@@ -150,29 +150,31 @@ foreach i {0 9} {
     foreach y [list $top $bottom] {rect metal1 $ring [expr {$y - 0.1}] $x [expr {$y + 0.1}]}
 }
 
-# both ends of each side at the top, each on a metal2 riser to a metal3 level of its own
-foreach {side entry entry_rise exit} {p 7 2.66 1 n 2 3.26 8} {
-    lassign $path($side) from to
-    foreach {i rise track} [list $entry $entry_rise $from $exit 2.06 $to] {
-        set x [segment $i]
-        set y [expr {$top + $rise}]
-        rect metal2 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$y + 0.15}]
-        hook $track $x $y
-    }
+# TAP LINES
+# A p line and its n twin that both cross the axis need two metal3 levels. Each such pair sits
+# symmetrically about the level of a pair that does not cross, and every riser at an end is drawn
+# to the same length, so that each line crosses the same risers as its twin. The common mode that
+# the lines carry at the phi1 start then reaches both sides alike. An uneven drawing left a fixed
+# charge of about 1 uV a cycle on C1, and the order of the levels at the top moved it by 0.3 uV.
+proc riser {i from to} {
+    rect metal2 [expr {[segment $i] - 0.15}] [expr {min($from, $to)}] [expr {[segment $i] + 0.15}] [expr {max($from, $to)}]
 }
 
-hook rp2 [list [segment 6] [segment 4]] $top
-foreach i {3 5} {rect metal2 [expr {[segment $i] - 0.15}] $top [expr {[segment $i] + 0.15}] [expr {$top + 1.61}]}
-hook rn2 [list [segment 3] [segment 5]] [expr {$top + 1.46}]
+# resistor ends at the top: x between the two levels of the inputs and of the taps 2
+lassign $path(p) p_in p_out
+lassign $path(n) n_in n_out
+foreach {track segments rise} [list $p_in 7 0.86 $n_in 2 3.26 $p_out 1 2.06 $n_out 8 2.06 rp2 {6 4} 2.66 rn2 {3 5} 1.46] {
+    foreach i $segments {riser $i $top [expr {$top + 3.41}]}
+    hook $track [lmap i $segments {segment $i}] [expr {$top + $rise}]
+}
 
-hook rp3 [list [segment 4] [segment 1]] $bottom
-hook rn3 [list [segment 5] [segment 8]] $bottom
-foreach {a b track fall} {6 7 rp1 1.26 2 3 rn1 1.86} {
+# taps 1 and 3 at the bottom: each tap 1 from the middle of its bar, the taps 3 between their levels
+foreach {a b} {6 7 2 3} {
     rect metal2 [expr {[segment $a] - 0.43}] [expr {$bottom - 0.185}] [expr {[segment $b] + 0.43}] [expr {$bottom + 0.185}]
-    set x [expr {([segment $a] + [segment $b]) / 2}]
-    set y [expr {$bottom - $fall}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $bottom
-    hook $track $x $y
+}
+foreach {track segments fall} {rp1 6.5 0.66 rn1 2.5 1.86 rp3 {4 1} 1.26 rn3 {5 8} 1.26} {
+    foreach i $segments {riser $i $bottom [expr {$bottom - 2.01}]}
+    hook $track [lmap i $segments {segment $i}] [expr {$bottom - $fall}]
 }
 
 foreach x {-7.72 7.72} {rect metal1 [expr {$x - 0.08}] [expr {$bank_y + 13.2}] [expr {$x + 0.08}] [expr {$row_n + 0.23}]}
@@ -344,6 +346,12 @@ foreach side {p n} {
 }
 
 # TRACKS AND LINES
+# Each signal track runs as far as its twin on the other side, so that both cross the same lines.
+foreach {p n} {shp shn rp1 rn1 rp2 rn2 rp3 rn3 xp xn v1p v1n} {
+    set both [concat $span($p) $span($n)]
+    set span($p) $both
+    set span($n) $both
+}
 foreach {track x} [array get track_x] {
     if {![info exists span($track)]} continue
     rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$span($track)] - 0.15}] \
