@@ -15,13 +15,13 @@ Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim. The integr
 
 ## Results
 
-The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 7b79c52, with fixed seeds. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
+The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 09fd661, with fixed seeds. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.742 (190) | 0.746 (191) | tb |
+| ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.746 (191) | 0.746 (191) | tb |
 | ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.129 (33) | | | tb |
-| hold_drift, zero input | ≤ 5 % | 0.45 % | 0.34 % | 0.53 % | hold |
+| hold_drift, zero input | ≤ 5 % | 0.46 % | 0.26 % | 0.54 % | hold |
 | resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.39 ns (−20 °C), 1.29 ns (85 °C) | | resolve |
 | trimmed_offset, 40 samples, 27 °C | ≥ 38 of 40 within ±1.5 mV | | 40 of 40 | | trim |
 | trimmed_offset_stretch, within ±1.0 mV | ≥ 38 of 40 | | 40 of 40 | | trim |
@@ -32,18 +32,18 @@ More figures of the same runs:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| supply and reference power | 224.0 and 21.0 µW | | | power |
-| fixed drift a cycle (drift_fixed_uv) | 0.74 µV | 0.71 µV | −0.64 µV | hold |
+| supply and reference power | 224.1 and 20.9 µW | | | power |
+| fixed drift a cycle (drift_fixed_uv) | 0.62 µV | 0.56 µV | −0.72 µV | hold |
 | v1 common mode after preset | 595.5 mV | 581.6 mV | 595.6 mV | startup |
-| untrimmed offset, 40 samples | | σ 4.96 mV, −9.99 to 9.05 mV | | trim |
+| untrimmed offset, 40 samples | | σ 4.96 mV, −9.95 to 9.05 mV | | trim |
 | trimmed offset, 40 samples | | σ 0.47 mV, −0.70 to 0.89 mV, codes −6 to 7 | | trim |
-| threshold at code +15 and −15 | | +18.9 and −19.0 mV (−20 °C), +25.9 and −26.0 mV (85 °C) | | resolve |
+| threshold at code +15 and −15 | | +18.84 and −18.97 mV (−20 °C), +25.87 and −26.01 mV (85 °C) | | resolve |
 
-At 27 °C the codes ±15 reach +21.87 and −22.00 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch, 19.0 mV.
+At 27 °C the codes ±15 reach +21.85 and −21.98 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`, with the bench that starts from the precharge operating point), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch, 19.0 mV.
 
-The drawn cells' own rows, from `make pex` in the same `make test`: the integrator's hold drift in the step bench, where no comparator kicks, is 0.35 % (tt), 0.14 % (slow) and 0.47 % (fast), and its a_in/a_fb is 0.997, 0.986 and 0.997. The comparator's resolve time is 1.39 ns and 1.29 ns at slow. The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
+The drawn cells' own rows, from the same `make test` (signoff/integrator.toml and signoff/comparator.toml): the integrator's hold drift in the step bench, where no comparator kicks, is 0.35 % (tt), 0.18 % (slow) and 0.47 % (fast), and its a_in/a_fb is 0.998, 0.991 and 0.998 (a_in 0.00258, 0.00152 and 0.00467). The comparator's resolve time is 1.39 ns and 1.29 ns at slow. The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
 
-The same step runs fit a fixed charge c of −0.86 µV (tt), −1.83 µV (slow) and −0.54 µV (fast) a cycle on the nominal circuit, a loop offset c/α of −0.33, −1.19 and −0.12 mV. A nominal circuit should read zero here, so this is listed in signoff/pending.
+The same step runs fit a fixed charge c of +0.010 ± 0.063 µV (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast) a cycle on the nominal circuit, a loop offset c/α of +0.004, +0.28 and +0.03 mV. The integrator's crossing tap lines are now drawn symmetrically about the axis (Design failures, Integrator). tt and slow read zero within their standard error, and fast lies 2.9 standard errors from it, so fast stays listed in signoff/pending.
 
 The rows of the real-number model and the decimator are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
 
@@ -101,7 +101,7 @@ After cloning, two commands do everything:
 
 `make tb` prints the ones count and density of each run. At tt it also runs the −0.6 V input of the ones_density_negative row. With VIN set, the rows' verdicts that signoff prints compare another input with their limits, so a missed row there says nothing about the design.
 
-`make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make signoff` runs these two beside the modulator's configuration, at a lower priority, and `make test` draws the cells first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
+`make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make signoff` runs these two beside the modulator's configuration, the comparator's at a lower priority, and `make test` draws the cells first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
 
 `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
