@@ -219,8 +219,9 @@ name the schematic or the extracted layout and the bench that made them.
    * - V6
      - An α row has no margin.
      - moderate
-     - The integrator's own row is its hold drift in the step bench: 0.15 %
-       (slow), 0.34 % (tt), 0.47 % (fast), extracted.
+     - The integrator's own row is its hold drift in the step bench: 0.18 %
+       (slow), 0.35 % (tt), 0.47 % (fast), extracted (clean-clone CI of
+       09fd661).
      - signoff/integrator.toml, hold_pct.
    * - V7
      - The crossings missed the integrator's worst hold case.
@@ -252,5 +253,5 @@ Budgets set again
   the switch's change over that swing stays inside the fit. Its mean only
   lowers α, which the model takes from the fit. α itself is below its budget
   at slow (alpha_low in signoff/pending).
-- Fixed charge at fast. The step bench reads c = −0.80 ± 0.17 µV at fast on
-  the extracted integrator, inside 2 µV.
+- Fixed charge at fast. The step bench reads c = +0.13 ± 0.05 µV at fast on
+  the extracted integrator (clean-clone CI of 09fd661), inside 2 µV.

@@ -51,27 +51,33 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints the seconds of every simulation run after the sign-off (`make times`). Each run is one single-threaded ngspice process, and the modulator's configuration ran eight at a time on eight cores, so these wall-clock figures stand for the CPU time of each run. They are from the clean-clone `.ci/run` of commit 7b79c52.
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration and the wall seconds of every simulation run. The three configurations run side by side (`make signoff`), and the drawn cells' two at a lower priority, so a run's wall time is only an upper bound on its CPU time. The figures are from the clean-clone `.ci/run` of commit 09fd661, which took 1600 s in all.
 
-| Configuration | Bench | Runs | Seconds a run |
+| Configuration | CPU (s) | Wall (s) |
+|---|---|---|
+| agatrickle | 8830 | 1324 |
+| integrator | 1745 | 1588 |
+| comparator | 322 | 1142 |
+
+| Configuration | Bench | Runs | Wall seconds a run |
 |---|---|---|---|
-| agatrickle | tb | tt, slow, fast, tt at −0.6 V | 1603, 1697, 1523, 1579 |
-| agatrickle | hold | tt, slow, fast | 289, 317, 281 |
-| agatrickle | power | tt | 416 |
-| agatrickle | startup | tt, slow, fast | 56, 72, 63 |
-| agatrickle | resolve | slow at −20 and 85 °C | 273, 261 |
-| agatrickle | trim | 40 samples at slow, 27 °C | 136 to 204, 6988 in all |
-| agatrickle | fault resistor_after_switch | make layout and hold at slow | 240 for the check |
-| integrator | step | tt, slow, fast | 616, 595, 567 |
-| comparator | resolve | slow at −20 and 85 °C | 271, 262 |
+| agatrickle | tb | tt, slow, fast, tt at −0.6 V | 1073, 1149, 1018, 1060 |
+| agatrickle | hold | tt, slow, fast | 171, 186, 185 |
+| agatrickle | power | tt | 387 |
+| agatrickle | startup | tt, slow, fast | 58, 74, 74 |
+| agatrickle | resolve | slow at −20 and 85 °C | 136, 144 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 62 to 99, 3297 in all |
+| agatrickle | fault resistor_after_switch | make layout and hold at every corner | 166 for the check |
+| integrator | step | tt, slow, fast | 1582, 1573, 1543 |
+| comparator | resolve | slow at −20 and 85 °C | 1139, 1138 |
 
-The whole `.ci/run` took 2860 s, against a 22-minute target. The spec check of the modulator alone took 1984 s, because every 256-cycle tb run takes 1500 to 1700 s and the trim bench, which now waits a whole reset phase before each decision, takes about 7000 s of CPU over its 40 samples. A common-mode run and three noise runs shared the cores with the last 15 minutes of that run. The target is missed and listed in signoff/pending.
+Against the clean-clone run of 7b79c52 (2860 s), four changes cut the time. The tb deck loosens the charge tolerance to 1e-13 C (compared with tb_fine above), the hold deck runs its preset at the default tolerance and only the measured cycles at 1e-5, the comparator benches start from the precharge operating point (Design failures, Benches), and the three configurations run side by side. The target of 22 minutes is still missed. The three configurations need 10897 s of CPU, which is 1362 s on eight cores even if no core ever waits. In this run the integrator's step runs, at the lower priority, got little CPU until the modulator's tb runs ended, and finished 264 s after the modulator's configuration. Running the integrator at full priority was not tried in CI.
 
 ## Known limits
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The rows of each drawn cell's own configuration are met on its extraction, but signoff holds them open while the benches drive them through undrawn blocks.
 
-Some block budgets are not met, and signoff/pending lists each with its figure. α at the slow corner is below its budget, because the equalisers clear the charge of the junction x and the SW_IN channel every hold. That also makes the loop leak three times faster than α. The step bench fits a fixed charge on the nominal circuit, a loop offset of −0.12 to −1.19 mV whose cause is not found yet, and the whole `.ci/run` takes longer than its 22-minute target. The C_SH bottoms now stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
+Some block budgets are not met, and signoff/pending lists each with its figure. α at the slow corner is below its budget, because the equalisers clear the charge of the junction x and the SW_IN channel every hold. That also makes the loop leak three times faster than α. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV), and the whole `.ci/run` takes longer than its 22-minute target. The C_SH bottoms now stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
@@ -101,7 +107,7 @@ After cloning, two commands do everything:
 
 `make tb` prints the ones count and density of each run. At tt it also runs the −0.6 V input of the ones_density_negative row. With VIN set, the rows' verdicts that signoff prints compare another input with their limits, so a missed row there says nothing about the design.
 
-`make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make signoff` runs these two beside the modulator's configuration, the comparator's at a lower priority, and `make test` draws the cells first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
+`make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make signoff` runs these two beside the modulator's configuration, at a lower priority, and `make test` draws the cells first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
 
 `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
