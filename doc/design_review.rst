@@ -198,13 +198,15 @@ name the schematic or the extracted layout and the bench that made them.
      - The hold window cannot measure the loop's fixed charge.
      - moderate
      - The step bench fits c from whole-cycle samples over two mirror pairs
-       of runs. The nominal fit at tt reads −0.28 ± 0.13 µV at reltol 1e-5
-       and −0.30 ± 0.12 µV at 1e-6, so what is left is not the tolerance. It
-       is 0.1 mV of loop offset. Under mismatch (make mc-loop, 8 samples,
-       slow, extracted integrator) c runs from −6.2 to +5.9 µV and c/α from
-       −4.1 to +3.9 mV, against a 2 µV budget. The trim must cover it. The
-       repeat of a mismatch sample at 1e-6 was started and stopped
-       unfinished, so it is not recorded.
+       of runs. With the integrator's crossing tap lines drawn symmetrically,
+       the nominal fit reads +0.010 ± 0.063 µV (tt), +0.43 ± 0.26 µV (slow)
+       and +0.13 ± 0.05 µV (fast), extracted (clean-clone CI of 09fd661).
+       Under mismatch (make mc-loop, 8 samples, slow, extracted integrator of
+       09fd661) c runs from −2.84 to +8.60 µV (σ 3.79 µV) and c/α from −1.89
+       to +5.75 mV, against a 2 µV budget. The trim must cover it. Samples 1
+       and 2, repeated at reltol 1e-6 in one process with the same draw, read
+       c = 3.061 ± 0.281 and 1.856 ± 0.281 µV against 3.048 ± 0.288 and
+       1.832 ± 0.284 µV at 1e-5, so the figures are not the tolerance's.
      - make mc-loop; step_fine bench.
    * - V5
      - The trim range may not hold the comparator's 3σ plus the loop offset.
@@ -212,9 +214,13 @@ name the schematic or the extracted layout and the bench that made them.
      - On the extracted comparator the codes ±15 reached only ±13.6 mV at
        slow and 27 °C, against 17.1 mV (3σ) plus 4.1 mV. The comparator bench
        now decides on a settled precharge, and the input pair is 4u/0.6u
-       (2.4 µm² a device). The codes ±15 reach +21.87 and −22.00 mV on the
-       extraction, against 3 × 4.96 mV plus 4.1 mV, that is 19.0 mV (Design
-       failures, Comparator, three attempts).
+       (2.4 µm² a device). The codes ±15 reach +21.85 and −21.98 mV on the
+       extraction (``signoff sim signoff/agatrickle.toml resolve --corner
+       slow --at temp=27``, with the comparator bench that starts from the
+       precharge operating point), against 3 × 4.96 mV plus
+       the loop's worst sample of 5.75 mV (make mc-loop after the tap-line
+       change), that is 20.6 mV (Design failures, Comparator, three
+       attempts).
      - resolve at slow, 27 °C (threshold_plus15_mv); trimmed_offset.
    * - V6
      - An α row has no margin.

@@ -39,7 +39,7 @@ More figures of the same runs:
 | trimmed offset, 40 samples | | σ 0.47 mV, −0.70 to 0.89 mV, codes −6 to 7 | | trim |
 | threshold at code +15 and −15 | | +18.84 and −18.97 mV (−20 °C), +25.87 and −26.01 mV (85 °C) | | resolve |
 
-At 27 °C the codes ±15 reach +21.85 and −21.98 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`, with the bench that starts from the precharge operating point), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch, 19.0 mV.
+At 27 °C the codes ±15 reach +21.85 and −21.98 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`, with the bench that starts from the precharge operating point), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch (5.75 mV, `make mc-loop` on the integrator as now drawn), 20.6 mV.
 
 The drawn cells' own rows, from the same `make test` (signoff/integrator.toml and signoff/comparator.toml): the integrator's hold drift in the step bench, where no comparator kicks, is 0.35 % (tt), 0.18 % (slow) and 0.47 % (fast), and its a_in/a_fb is 0.998, 0.991 and 0.998 (a_in 0.00258, 0.00152 and 0.00467). The comparator's resolve time is 1.39 ns and 1.29 ns at slow. The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
 
