@@ -95,9 +95,11 @@ pex: layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# The modulator's tb runs and its planted fault are the longest chain, so it keeps the priority.
+# The modulator's tb runs and the integrator's step runs are the longest, so only the comparator's
+# short runs go at the lower priority. With the integrator there too, its step runs waited for the
+# modulator's and ended 260 s after it.
 signoff: layout
-	$(call side_by_side,agatrickle $(DRAWN),$(DRAWN))
+	$(call side_by_side,agatrickle $(DRAWN),comparator)
 
 test: pytest layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

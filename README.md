@@ -107,7 +107,7 @@ After cloning, two commands do everything:
 
 `make tb` prints the ones count and density of each run. At tt it also runs the −0.6 V input of the ones_density_negative row. With VIN set, the rows' verdicts that signoff prints compare another input with their limits, so a missed row there says nothing about the design.
 
-`make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make signoff` runs these two beside the modulator's configuration, at a lower priority, and `make test` draws the cells first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
+`make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make signoff` runs these two beside the modulator's configuration, the comparator's at a lower priority, and `make test` draws the cells first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
 
 `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
