@@ -382,3 +382,37 @@ The step bench's comparator load did not match the comparator
    moved from +0.012 to +0.010 µV and a_in from 0.0025864 to 0.002583, and
    a_in/a_fb (0.99771) and hold_pct (0.348 %) did not change (``signoff sim
    signoff/integrator.toml step --corner tt``).
+
+Continuous integration
+----------------------
+
+The clean-clone CI took far longer than 22 minutes
+   Every whole-modulator transient is single-threaded, and with the kit's
+   PSP model a Newton iteration of the whole modulator costs about 2.6 ms,
+   so the run time follows the count of iterations. The first clean-clone run with
+   the drawn cells (7b79c52) took 2860 s. Each 256-cycle tb run took 1500 to
+   1700 s, the trim bench about 7000 s of CPU, and the drawn cells' runs
+   started only after the modulator's.
+
+   - Attempt 1 ran the two drawn cells' configurations side by side after
+     the modulator's (the run of 7b79c52 above).
+   - Attempt 2 cut the iterations. A scratch cut of the tb deck to 36
+     cycles on the extracted core (tt, slow, fast) showed that a charge
+     tolerance of 1e-13 C takes 1.8 to 1.9 times fewer iterations than the
+     default and keeps v1 within 13 µV of a reltol 1e-5 run with every
+     decision the same. 1e-12 C moved v1 by 4 mV and changed decisions, so
+     the tb deck takes 1e-13 C and was compared once with tb_fine (README).
+     The same tolerance moved the power figure by 1.9 µW, so the power deck
+     keeps the default. The hold deck runs the preset at the default
+     tolerance, which halves its time and moved drift_pct at slow from 0.336
+     to 0.329 %. The comparator benches start from the precharge operating
+     point (Benches). With the three configurations side by side and the
+     drawn cells at a lower priority, the run of 09fd661 took 1600 s, and the
+     integrator's step runs, short of CPU until the tb runs ended, finished
+     264 s after the modulator's configuration.
+   - Attempt 3 ran the integrator at full priority. The run of 14af417 took
+     1456 s. The three configurations used 10553 s of CPU, so on eight cores
+     the run cannot end before about 1320 s even with no core idle, and the
+     modulator's tb runs and planted fault took 1438 s with the cores
+     shared. Still missed, listed in signoff/pending as ci_time.
+

@@ -43,7 +43,7 @@ At 27 °C the codes ±15 reach +21.85 and −21.98 mV on the extracted comparato
 
 The drawn cells' own rows, from the same `make test` (signoff/integrator.toml and signoff/comparator.toml): the integrator's hold drift in the step bench, where no comparator kicks, is 0.35 % (tt), 0.18 % (slow) and 0.47 % (fast), and its a_in/a_fb is 0.998, 0.991 and 0.998 (a_in 0.00258, 0.00152 and 0.00467). The comparator's resolve time is 1.39 ns and 1.29 ns at slow. The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
 
-The same step runs fit a fixed charge c of +0.010 ± 0.063 µV (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast) a cycle on the nominal circuit, a loop offset c/α of +0.004, +0.28 and +0.03 mV. The integrator's crossing tap lines are now drawn symmetrically about the axis (Design failures, Integrator). tt and slow read zero within their standard error, and fast lies 2.9 standard errors from it, so fast stays listed in signoff/pending.
+The same step runs fit a fixed charge c of +0.010 ± 0.063 µV (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast) a cycle on the nominal circuit, a loop offset c/α of +0.004, +0.28 and +0.03 mV. The integrator's crossing tap lines are now drawn symmetrically about the axis (Design failures, Integrator). tt and slow read zero within their standard error, and fast lies 2.9 standard errors from it. At reltol 1e-6 fast reads +0.113 ± 0.045 µV (`signoff sim signoff/agatrickle.toml step_fine --corner fast`), so what is left is not the tolerance, and fast stays listed in signoff/pending.
 
 The rows of the real-number model and the decimator are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
 
@@ -51,27 +51,27 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration and the wall seconds of every simulation run. The three configurations run side by side (`make signoff`), and the drawn cells' two at a lower priority, so a run's wall time is only an upper bound on its CPU time. The figures are from the clean-clone `.ci/run` of commit 09fd661, which took 1600 s in all.
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration and the wall seconds of every simulation run. The three configurations run side by side (`make signoff`), the comparator's at a lower priority, so a run's wall time is only an upper bound on its CPU time. The figures are from the clean-clone `.ci/run` of commit 14af417, which took 1456 s in all. Its rows read exactly as in the run of 09fd661 above.
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
-| agatrickle | 8830 | 1324 |
-| integrator | 1745 | 1588 |
-| comparator | 322 | 1142 |
+| agatrickle | 8342 | 1438 |
+| integrator | 1890 | 914 |
+| comparator | 321 | 1239 |
 
 | Configuration | Bench | Runs | Wall seconds a run |
 |---|---|---|---|
-| agatrickle | tb | tt, slow, fast, tt at −0.6 V | 1073, 1149, 1018, 1060 |
-| agatrickle | hold | tt, slow, fast | 171, 186, 185 |
-| agatrickle | power | tt | 387 |
-| agatrickle | startup | tt, slow, fast | 58, 74, 74 |
-| agatrickle | resolve | slow at −20 and 85 °C | 136, 144 |
-| agatrickle | trim | 40 samples at slow, 27 °C | 62 to 99, 3297 in all |
-| agatrickle | fault resistor_after_switch | make layout and hold at every corner | 166 for the check |
-| integrator | step | tt, slow, fast | 1582, 1573, 1543 |
-| comparator | resolve | slow at −20 and 85 °C | 1139, 1138 |
+| agatrickle | tb | tt, slow, fast, tt at −0.6 V | 1263, 1266, 1188, 1255 |
+| agatrickle | hold | tt, slow, fast | 237, 266, 223 |
+| agatrickle | power | tt | 523 |
+| agatrickle | startup | tt, slow, fast | 94, 110, 108 |
+| agatrickle | resolve | slow at −20 and 85 °C | 195, 182 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 55 to 117, 3278 in all |
+| agatrickle | fault resistor_after_switch | make layout and hold at every corner | 132 for the check |
+| integrator | step | tt, slow, fast | 904, 867, 879 |
+| comparator | resolve | slow at −20 and 85 °C | 1235, 1217 |
 
-Against the clean-clone run of 7b79c52 (2860 s), four changes cut the time. The tb deck loosens the charge tolerance to 1e-13 C (compared with tb_fine above), the hold deck runs its preset at the default tolerance and only the measured cycles at 1e-5, the comparator benches start from the precharge operating point (Design failures, Benches), and the three configurations run side by side. The target of 22 minutes is still missed. The three configurations need 10897 s of CPU, which is 1362 s on eight cores even if no core ever waits. In this run the integrator's step runs, at the lower priority, got little CPU until the modulator's tb runs ended, and finished 264 s after the modulator's configuration. Running the integrator at full priority was not tried in CI.
+Against the clean-clone run of 7b79c52 (2860 s), four changes cut the time. The tb deck loosens the charge tolerance to 1e-13 C (compared with tb_fine above), the hold deck runs its preset at the default tolerance and only the measured cycles at 1e-5, the comparator benches start from the precharge operating point (Design failures, Benches), and the three configurations run side by side. The target of 22 minutes is still missed (Design failures, Continuous integration). The three configurations need 10553 s of CPU, which is 1319 s on eight cores even if no core ever waits, and the modulator's own chain, its tb runs and then its planted fault, took 1438 s with the cores shared.
 
 ## Known limits
 
