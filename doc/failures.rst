@@ -398,7 +398,7 @@ The clean-clone CI took far longer than 22 minutes
      the modulator's (the run of 7b79c52 above).
    - Attempt 2 cut the iterations. A scratch cut of the tb deck to 36
      cycles on the extracted core (tt, slow, fast) showed that a charge
-     tolerance of 1e-13 C takes 1.8 to 1.9 times fewer iterations than the
+     tolerance of 1e-13 C takes 1.7 to 1.8 times fewer iterations than the
      default and keeps v1 within 13 µV of a reltol 1e-5 run with every
      decision the same. 1e-12 C moved v1 by 4 mV and changed decisions, so
      the tb deck takes 1e-13 C and was compared once with tb_fine (README).
