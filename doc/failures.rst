@@ -119,8 +119,8 @@ The bottom common mode left its window in the loop
      Mended. The step bench now fits c = −0.86 ± 0.07 µV (tt),
      −1.83 ± 0.29 µV (slow) and −0.54 ± 0.05 µV (fast) on the nominal
      circuit (−0.28 ± 0.13 µV at tt before), loop offsets of −0.33, −1.19
-     and −0.12 mV that the trim covers. Its cause is not found yet, and it
-     is listed in signoff/pending (step_nominal_c).
+     and −0.12 mV that the trim covers. Its cause was later found in the
+     drawn integrator's tap lines (Integrator, below).
 
 Sampler and reference power over budget
    The two 2 × 1 MΩ bottom strings and the boot and feedback drivers draw 58 to
