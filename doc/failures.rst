@@ -414,5 +414,7 @@ The clean-clone CI took far longer than 22 minutes
      1456 s. The three configurations used 10553 s of CPU, so on eight cores
      the run cannot end before about 1320 s even with no core idle, and the
      modulator's tb runs and planted fault took 1438 s with the cores
-     shared. Still missed, listed in signoff/pending as ci_time.
+     shared. A second run of the same code (2f14711) took 1306 s with 9458 s
+     of CPU, so the target is met in some runs and not in others. It stays
+     listed in signoff/pending as ci_time.
 
