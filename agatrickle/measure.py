@@ -314,27 +314,37 @@ def _vfb(args):
     return float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
 
 
+def fit_runs(runs, vfb, first, period, count, vdd, bit_after=3e-9):
+    """fit_loop over step runs given as (wrdata path of phi1, v1p, v1n, qp; DC input)."""
+    rows = []
+    for path, vin in runs:
+        times, traces = read_traces(path, ["phi1", "v1p", "v1n", "qp"])
+        rows += cycle_rows(times, traces["v1p"], traces["v1n"], traces["qp"], vin, vfb,
+                           first, period, count, vdd, bit_after)
+    return fit_loop(rows)
+
+
 def _step(args):
     vdd, vfb = _vdd(args), _vfb(args)
     first, period = args.first_ns * 1e-9, args.period_ns * 1e-9
-    rows = []
+    runs = []
     for run in args.runs:
         trace, _, vin = run.rpartition("=")
         if not trace:
             raise ValueError(f"a run is TRACE=VIN, not {run!r}")
-        times, traces = read_traces(_path(trace), ["phi1", "v1p", "v1n", "qp"])
-        rows += cycle_rows(times, traces["v1p"], traces["v1n"], traces["qp"], float(vin), vfb,
-                           first, period, args.count, vdd, args.bit_ns * 1e-9)
+        runs.append((_path(trace), float(vin)))
+    fit = fit_runs(runs, vfb, first, period, args.count, vdd, args.bit_ns * 1e-9)
     worst = 0.0
     for trace in args.hold:
         times, traces = read_traces(_path(trace), ["phi1", "v1p", "v1n", "qp"])
         drift, _, _ = hold_drift(times, traces["phi1"], traces["v1p"], traces["v1n"], vdd, first, args.count)
         worst = max(worst, drift)
-    fit = fit_loop(rows)
     figures = [("a_in", f"{fit['a_in']:.7f}"), ("a_fb", f"{fit['a_fb']:.7f}"), ("beta", f"{fit['beta']:.7f}"),
                ("gain_ratio", f"{fit['a_in'] / fit['a_fb']:.5f}"), ("c_uv", f"{fit['c'] * 1e6:.3f}"),
                ("c_error_uv", f"{fit['c_error'] * 1e6:.3f}"), ("loop_offset_mv", f"{fit['c'] / fit['a_in'] * 1e3:.4f}"),
-               ("residual_uv", f"{fit['residual'] * 1e6:.3f}"), ("hold_pct", f"{worst:.4f}")]
+               ("residual_uv", f"{fit['residual'] * 1e6:.3f}")]
+    if args.hold:
+        figures.append(("hold_pct", f"{worst:.4f}"))
     for name, value in figures:
         print(f"{args.prefix}{name} = {value}")
 
@@ -388,7 +398,7 @@ def main(argv=None):
     step.add_argument("--period-ns", type=float, default=10.0)
     step.add_argument("--count", type=int, required=True)
     step.add_argument("--bit-ns", type=float, default=3.0)
-    step.add_argument("--hold", action="append", required=True, metavar="TRACE", help="a run whose holds give hold_pct; may repeat")
+    step.add_argument("--hold", action="append", default=[], metavar="TRACE", help="a run whose holds give hold_pct; may repeat")
     step.add_argument("--vfb", type=float, default=None, help="default: $SIGNOFF_VREFP - $SIGNOFF_VREFN")
     step.add_argument("--prefix", default="", help="put before every printed name")
     step.set_defaults(run=_step)

@@ -5,6 +5,8 @@ Agatrickle integrator step with forced decisions
 .control
 set tolerance = 1e-5
 set label = step
+set runs = 5
+set stop = 157n
 .endc
 .include $ROOT/benches/step_runs.ctl
 .end
