@@ -1,7 +1,9 @@
 """Bench decks of the project run as ngspice batch jobs from a command bench."""
 
 import os
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 from agatrickle import measure
@@ -49,6 +51,47 @@ class Batch:
         if status or found:
             raise SimulationError(f"{self.deck.name} failed (exit {status}): {'; '.join(found[:3]) or 'no error line'}")
         return self.log_path
+
+
+# SCRIPT BENCHES
+FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
+
+
+def figures(text):
+    """The name = value lines that a bench script prints. Any other line raises."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = FIGURE.fullmatch(line.strip())
+        try:
+            found[match[1]] = float(match[2])
+        except (TypeError, ValueError):
+            raise SimulationError(f"not a figure line: {line.strip()[:80]!r}") from None
+    if not found:
+        raise SimulationError("the script printed no figure")
+    return found
+
+
+class Script:
+    """A bench script of the project run in a folder of its own, with some of its environment changed."""
+
+    def __init__(self, script, folder, **environment):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = Path(script).name
+        self.log_path = self.folder / "script.log"
+        with open(self.log_path, "w") as log:
+            self.process = subprocess.Popen([sys.executable, str(ROOT / script)], cwd=ROOT, stdout=subprocess.PIPE,
+                                            stderr=log, stdin=subprocess.DEVNULL, text=True,
+                                            env={**os.environ, "SIGNOFF_DIR": str(self.folder), **environment})
+
+    def finish(self):
+        """The script's figures. A non-zero exit raises."""
+        printed, _ = self.process.communicate()
+        if self.process.returncode:
+            raise SimulationError(f"{self.name} exited with {self.process.returncode}, see {self.log_path}")
+        return figures(printed)
 
 
 # LOOP FIT

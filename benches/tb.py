@@ -20,18 +20,19 @@ def main():
     # TRANSISTORS AND FIT SIDE BY SIDE
     # The fit is far shorter than the 256 cycles, so the chain is the transistor run alone.
     transistors = batch.Batch(batch.write_deck(batch.ROOT / "benches/tb.sp", folder, "tb", {"vin": vin}))
-    fit = model.fit_at_corner(folder)
+    fit = batch.LoopFit(folder).result()
     transistors.finish()
     times, traces = measure.read_traces(folder / "dout.txt", ["dout"])
     bits = measure.sample_bits(times, traces["dout"], FIRST_DECISION, PERIOD, COUNT, vdd)
 
     # MODEL OVER THE SAME CYCLES, NOISE OFF
-    model_bits = model.run_dc(folder / "model", fit, vin, COUNT)
+    loop = model.Loop(a_in=fit["a_in"], a_fb=fit["a_fb"], beta=fit["beta"], c_uv=fit["c"] * 1e6)
+    model_count = model.ones_count(loop, folder / "model", vin, COUNT)
 
     print(f"ones_count = {sum(bits)}")
     print(f"ones_density = {measure.ones_density(bits):.6f}")
-    print(f"model_ones_count = {sum(model_bits)}")
-    print(f"count_difference = {abs(sum(bits) - sum(model_bits))}")
+    print(f"model_ones_count = {model_count}")
+    print(f"count_difference = {abs(sum(bits) - model_count)}")
     for name in ("a_in", "a_fb", "beta"):
         print(f"{name} = {fit[name]:.7f}")
 
