@@ -16,7 +16,7 @@ DRAWN := integrator comparator
 # judged against the rows' limits, so a missed row there only means another input.
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: all setup tb mc mc-loop crossings layout pex pytest signoff test times pending clean
+.PHONY: all setup tb sndr mc mc-loop crossings layout pex pytest signoff test times pending clean
 
 all: test
 
@@ -29,6 +29,15 @@ build/setup.stamp: requirements.txt
 # WHOLE MODULATOR
 tb: setup
 	$(SIGNOFF) sim $(CONFIG) tb --corner $(CORNER) $(AT)
+
+# MODEL SNDR AT ONE CORNER
+# The loop fit and the comparator noise estimate at the corner, then the model's amplitude sweep.
+# The spectrum at the peak and the SNDR against amplitude are left in build/sndr-CORNER.
+sndr: setup layout
+	$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) $(AT) --out build/sndr-$(CORNER)
+	@cp build/sndr-$(CORNER)/spec/sndr/$(CORNER)*/spectrum.png build/sndr-$(CORNER)/spectrum.png
+	@cp build/sndr-$(CORNER)/spec/sndr/$(CORNER)*/sndr.png build/sndr-$(CORNER)/sndr.png
+	@echo "plots in build/sndr-$(CORNER)"
 
 # COMPARATOR MISMATCH, BEFORE AND AFTER TRIM
 mc: setup

@@ -38,3 +38,21 @@ def test_clean_run_passes_and_an_error_line_fails(tmp_path):
     broken = write(tmp_path / "broken.sp", "broken\nv1 a 0 1\nr1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end\n")
     with pytest.raises(SimulationError):
         batch.Batch(broken).finish()
+
+
+# SCRIPT FIGURES
+def test_figures_read_every_line():
+    assert batch.figures("noise_estimate_uv = 463.5\n\nt_int_ps = -1e2\n") == {"noise_estimate_uv": 463.5, "t_int_ps": -100.0}
+
+
+@pytest.mark.parametrize("text", ["noise_estimate_uv = 463.5\nTraceback (most recent call last):\n",
+                                  "noise_estimate_uv = nope\n", "", "noise_estimate_uv 463.5\n"])
+def test_figures_refuse_anything_else(text):
+    with pytest.raises(SimulationError):
+        batch.figures(text)
+
+
+def test_script_that_fails_raises(tmp_path):
+    script = batch.Script("tests/cases/no_such_script.py", tmp_path / "run")
+    with pytest.raises(SimulationError):
+        script.finish()
