@@ -41,8 +41,10 @@ class Batch:
         self.deck = Path(deck)
         self.log_path = self.deck.with_suffix(".log")
         with open(self.log_path, "w") as log:
+            # ngspice reads $ROOT of the includes inside included files from the environment.
             self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=self.deck.parent,
-                                            stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                            stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                            env={**os.environ, "ROOT": str(ROOT)})
 
     def finish(self):
         """Wait for the run. A non-zero exit or an error line in its log raises."""

@@ -56,3 +56,9 @@ def test_script_that_fails_raises(tmp_path):
     script = batch.Script("tests/cases/no_such_script.py", tmp_path / "run")
     with pytest.raises(SimulationError):
         script.finish()
+
+
+def test_nested_includes_reach_the_project(tmp_path):
+    inner = write(tmp_path / "inner.spi", ".include $ROOT/tests/cases/resistor_divider.spi\n")
+    deck = write(tmp_path / "nested.sp", f"nested\n.include {inner}\n.control\nop\nprint v(half)\n.endc\n.end\n")
+    assert "v(half) = 5.000000e-01" in batch.Batch(deck).finish().read_text()
