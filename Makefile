@@ -16,7 +16,7 @@ DRAWN := integrator comparator
 # judged against the rows' limits, so a missed row there only means another input.
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: all setup tb mc mc-loop crossings layout pex pytest signoff test times pending clean
+.PHONY: all setup tb logic flow mc mc-loop crossings layout pex pytest signoff test times pending clean
 
 all: test
 
@@ -29,6 +29,14 @@ build/setup.stamp: requirements.txt
 # WHOLE MODULATOR
 tb: setup
 	$(SIGNOFF) sim $(CONFIG) tb --corner $(CORNER) $(AT)
+
+# DECIMATOR
+# Icarus runs of the RTL around the model, then the stock OpenROAD flow into build/flow.
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # COMPARATOR MISMATCH, BEFORE AND AFTER TRIM
 mc: setup

@@ -106,11 +106,14 @@ hand estimates, not simulations.
        decimator's hold check can pass while din changes around its capture
        edge.
      - serious
-     - Not built yet. The decimator is to register din on the falling clk
-       edge, and its flow constrains din with the clk-to-dout range that the
-       clocks bench measures at fast and slow.
-     - clocks bench (clk_to_dout_min_ps, clk_to_dout_max_ps); decimator
-       rows, pending.
+     - The decimator registers din on the falling clk edge, and its flow
+       constrains din 0.173 to 0.455 ns after the clk rise, the clk-to-dout
+       range that the clocks bench measures at fast (1.32 V, −20 °C) and
+       slow. OpenSTA on the routed block with its extracted parasitics read
+       4.64 to 4.75 ns of setup slack and 4.77 to 5.00 ns of hold slack on
+       din over the two corners.
+     - clocks bench (clk_to_dout_min_ps, clk_to_dout_max_ps); flow bench
+       (decimator_setup, decimator_hold).
 
 Review of the first landing
 ---------------------------

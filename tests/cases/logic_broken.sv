@@ -1,0 +1,3 @@
+module logic_broken;
+    initial $display("end 1")
+endmodule

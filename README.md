@@ -45,7 +45,7 @@ The drawn cells' own rows, from the same `make test` (signoff/integrator.toml an
 
 The same step runs fit a fixed charge c of +0.010 ± 0.063 µV (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast) a cycle on the nominal circuit, a loop offset c/α of +0.004, +0.28 and +0.03 mV. The integrator's crossing tap lines are now drawn symmetrically about the axis (Design failures, Integrator). tt and slow read zero within their standard error, and fast lies 2.9 standard errors from it. At reltol 1e-6 fast reads +0.113 ± 0.045 µV (`signoff sim signoff/agatrickle.toml step_fine --corner fast`), so what is left is not the tolerance, and fast stays listed in signoff/pending.
 
-The rows of the real-number model and the decimator are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come.
+The rows of the real-number model are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come. The decimator's rows are described under Set-up and use.
 
 The tb count at +0.4 V and tt was compared once, on the schematic before this layout, between the default tolerance (reltol 1e-4) and reltol 1e-5 (the tb_fine deck). Both gave 194 ones in 256. The tb deck now also sets the charge tolerance to 1e-13 C, ten times the default. On the extracted core of commit d1a18d2 at tt, it and the tb_fine deck both gave 191 ones in 256, as did the tb deck at the default charge tolerance in the clean-clone CI of 7b79c52. Four single decisions differ from the tb_fine run, the first in cycle 83. The two decks were run with ngspice directly on the netlist that signoff wrote for tb_fine, because signoff stops a run after 45 minutes and tb_fine took 2663 s alone against 936 s for tb.
 
@@ -98,7 +98,7 @@ While clk is high, phi1 closes the input switch SW_IN and the charge on the samp
 
 ## Set-up and use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the `signoff` command, which judges every figure against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 and the `signoff` command, which judges every figure against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
 
 After cloning, two commands do everything:
 
@@ -109,6 +109,20 @@ After cloning, two commands do everything:
 
 `make layout` draws the integrator and the comparator into build/layout with Magic, and `make pex` signs off each drawn cell on its own row (signoff/integrator.toml, signoff/comparator.toml). `make signoff` runs these two beside the modulator's configuration, the comparator's at a lower priority, and `make test` draws the cells first. `make mc-loop` runs the step bench with 8 mismatch samples at the slow corner and prints the loop's own offset c/α for each. `make crossings` runs the block benches at the crossings of the ranges, as recorded in doc/crossings.rst.
 
+The sinc² decimator (rtl/decimator.sv) takes din on the falling clk edge, half a period from the macro's dout change, and integrates and combs in 16-bit registers that wrap around. The word that a rising edge loads weighs 333 bits with the triangular weights 1, 2, … 167 … 2, 1, so an all-ones window reads 27889. The newest of those bits is the one taken on the third falling edge before that rising edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 100 MHz, the macro's clock |
+| rst_n | in | synchronous reset, active low. One rising edge clears the integrators, the combs and the outputs |
+| din | in | the macro's dout |
+| dout[15:0] | out | word, unsigned, 0 to 27889 |
+| valid | out | high for one cycle in 167, with each new word |
+
+`make logic` runs the logic bench of the decimator RTL in Icarus. In benches/decimator_tb.sv the real-number model, with the tt step fit of the clean-clone CI of 09fd661, drives the decimator through DC steps from −0.9 to +0.9 V, a full-scale ramp, a reset in the middle of a word and a 20 kHz sine. A direct triangular sum over the bits checks every word. benches/decimator_reset_tb.sv starts with every register unknown and resets for one edge at power-up, on the second edge of a word and on the edge that loads a word, and counts x or z on dout and valid at every falling edge. `signoff sim signoff/agatrickle.toml logic --corner tt` printed failures = 0, checks = 173 and unknown_outputs = 0 (RTL around the model) in 1.8 CPU seconds. The planted fault second_comb_delay makes the same bench print failures = 167.
+
+`make flow` runs flow/decimator.sh, which takes the RTL through the kit's stock OpenROAD flow into build/flow with flow/config.mk and flow/decimator.sdc. The flow repairs and times the slow and fast Liberty corners with a 5 % derate, and din is constrained 0.173 to 0.455 ns after the clk rise, the range of the clocks bench. `signoff sim signoff/agatrickle.toml flow --corner tt` printed route_violations = 0, a setup slack of 1.885 ns (slow, 3.772 ns at fast) and a hold slack of 0.176 ns (fast, 0.424 ns at slow), on the routed layout with OpenRCX parasitics. It took 147 CPU seconds and 142 s of wall time.
+
 `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
 ## Files
@@ -116,8 +130,11 @@ After cloning, two commands do everything:
 | Path | Contents |
 |---|---|
 | circuit/ | sampler, integrator, comparator and clockgen subcircuits, and the top netlist agatrickle.spice |
-| benches/ | ngspice decks of the whole modulator (tb, hold, power, startup, common_mode), block benches (clocks, sampling, step) and the comparator scripts (resolve, trim, noise) |
-| agatrickle/ | measurement code: ones density, hold drift, start-up, power, threshold and trim-code searches, the ngspice shared-library driver |
+| benches/ | ngspice decks of the whole modulator (tb, hold, power, startup, common_mode), block benches (clocks, sampling, step), the comparator scripts (resolve, trim, noise) and the decimator's Icarus testbenches with their script (logic) |
+| agatrickle/ | measurement code: ones density, hold drift, start-up, power, threshold and trim-code searches, the ngspice shared-library driver, and the readers of the decimator's Icarus output and flow reports |
+| rtl/ | the sinc² decimator |
+| model/ | the real-number SystemVerilog model of the loop |
+| flow/ | the decimator's OpenROAD flow script, its configuration, SDC and routing-track scripts |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | layout/ | the Magic scripts of the two drawn cells, the KLayout step that adds the rhigh layers and the script of doc/layout.png |
 | signoff/ | the sign-off configurations (the modulator and each drawn cell), the locked limits and the pending list |
