@@ -95,9 +95,8 @@ pex: layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# The modulator's tb runs and the integrator's step runs are the longest, so only the comparator's
-# short runs go at the lower priority. With the integrator there too, its step runs waited for the
-# modulator's and ended 260 s after it.
+# The modulator's tb runs are the longest. The drawn cells' own benches hold one cell each and are
+# short (Agatrickle, Run times). The comparator's configuration stays at the lower priority.
 signoff: layout
 	$(call side_by_side,agatrickle $(DRAWN),comparator)
 

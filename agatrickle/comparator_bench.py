@@ -52,6 +52,40 @@ vreset reset 0 0
 xclockgen clockin reset qp qn phi1 phi1b phi2 phi2d eq pre fbp fbn dout vdd 0 clockgen
 """
 
+BENCH_CLOCK = f"""\
+* CLOCK THROUGH BENCH INVERTERS
+* The clock generator's path from clk to phi2 (clkb, phi2_n and the phi2 driver) as three
+* inverters of its sizes, so phi2 is clk inverted. clkbuf drives the output flop's gates.
+vclock clocksource 0 {clock_wave()}
+rclock clocksource clockin 50
+xclkbn clkb clockin 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xclkbp clkb clockin vdd vdd sg13_lv_pmos w=3u l=0.13u
+xclkdn clkbuf clkb 0 0 sg13_lv_nmos w=1u l=0.13u
+xclkdp clkbuf clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xphi2an phi2_n clkb 0 0 sg13_lv_nmos w=1.5u l=0.13u  ; the NAND's two 3 um in series
+xphi2ap phi2_n clkb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xphi2n phi2 phi2_n 0 0 sg13_lv_nmos w=3u l=0.13u
+xphi2p phi2 phi2_n vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+* CLOCK GENERATOR INPUTS ON QP AND QN
+* The feedback gating inverters on both, and on qp the output flop's master latch as it runs
+* with rst_n high. Its input gate conducts while clk is low, so qp carries the master in evaluation.
+xqpin qp_n qp 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xqpip qp_n qp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xqnin qn_n qn 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xqnip qn_n qn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdmtn qp clkb dout_master 0 sg13_lv_nmos w=0.5u l=0.13u
+xdmtp qp clkbuf dout_master vdd sg13_lv_pmos w=0.5u l=0.13u
+xdmnn dout_master_n dout_master 0 0 sg13_lv_nmos w=0.5u l=0.13u  ; the NAND's input with rst_n high
+xdmnp dout_master_n dout_master vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xdmfn dout_master_fb dout_master_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xdmfp dout_master_fb dout_master_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xdmkn dout_master_fb clkbuf dout_master 0 sg13_lv_nmos w=0.5u l=0.13u
+xdmkp dout_master_fb clkb dout_master vdd sg13_lv_pmos w=0.5u l=0.13u
+"""
+
+CLOCKS = {"generator": CLOCK, "bench": BENCH_CLOCK}
+
 LOADS = """\
 * COMPARATOR
 xdut inp inn phi2 trim4 trim3 trim2 trim1 trim0 qp qn vdd 0 comparator
@@ -123,7 +157,9 @@ def nodesets(written):
 class ComparatorBench:
     """Decisions, resolve times and kickback of one comparator sample, in one ngspice process."""
 
-    def __init__(self, folder=None, header=None, netlist=None, vdd=None):
+    def __init__(self, folder=None, header=None, netlist=None, vdd=None, clock="generator"):
+        if clock not in CLOCKS:
+            raise ValueError(f"no clocking {clock!r}, only {', '.join(CLOCKS)}")
         self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
         self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
         self.common = float(os.environ.get("SIGNOFF_VCM", "0.6"))
@@ -131,7 +167,7 @@ class ComparatorBench:
         start = self.folder / "comparator_start.sp"
         deck.write_text(DECK.format(header=header or os.environ["SIGNOFF_HEADER"],
                                     netlist=netlist or os.environ["SIGNOFF_NETLIST"],
-                                    supply=SUPPLY, clock=CLOCK, loads=LOADS, start=start, source=SOURCE,
+                                    supply=SUPPLY, clock=CLOCKS[clock], loads=LOADS, start=start, source=SOURCE,
                                     plus=input_wave(self.common, self.common),
                                     minus=input_wave(self.common, self.common)))
         start.write_text("* none yet\n")

@@ -275,7 +275,7 @@ def _hold(args):
     worst, fixed, common = hold_drift(
         times, traces["phi1"], traces["v1p"], traces["v1n"], _vdd(args), args.after_ns * 1e-9, args.cycles
     )
-    print(f"drift_pct = {worst:.4f}")
+    print(f"{args.worst_name} = {worst:.4f}")
     print(f"drift_fixed_uv = {fixed * 1e6:.3f}")
     print(f"v1_cm_mv = {common * 1e3:.3f}")
 
@@ -365,6 +365,7 @@ def main(argv=None):
     hold.add_argument("trace")
     hold.add_argument("--after-ns", type=float, required=True)
     hold.add_argument("--cycles", type=int, default=20)
+    hold.add_argument("--worst-name", default="drift_pct", help="name printed for the worst drift")
     hold.set_defaults(run=_hold)
 
     startup = commands.add_parser("startup", help="boot capacitor charging and v1 at release")

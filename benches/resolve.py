@@ -13,8 +13,8 @@ PRECONDITION = 10e-3  # on the other side of the threshold, so the latch must ch
 CODES = (0, 15, -15)
 
 
-def main():
-    bench = ComparatorBench()
+def main(clock="generator"):
+    bench = ComparatorBench(clock=clock)
     times, kickback = [], []
     for code in CODES:
         threshold = bench.threshold(code, RANGE, STEPS)

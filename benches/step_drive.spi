@@ -1,19 +1,7 @@
 * Shared drive of the step benches: sampler, integrator and clock generator with forced decisions.
 .param vin=0 v1pre=0.1 vcm=0.6 first=1
 
-* SUPPLY AND REFERENCES
-* Up from the start, with the preload of v1 held through the operating point. During a supply
-* ramp every PMOS whose gate is still at 0 V conducts from the preloaded v1, the preset ties
-* among them, and at slow the preload was lost before the first cycle.
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecouple vdd 0 100p
-vrefp_source refp_source 0 {vrefp}
-rrefp refp_source vrefp 10
-cdecouple_refp vrefp 0 20p
-vrefn_source refn_source 0 {vrefn}
-rrefn refn_source vrefn 10
-cdecouple_refn vrefn 0 20p
+.include $ROOT/benches/supply_held.spi
 
 * INPUT, 50 OHM A SIDE
 vinp_source inp_source 0 {vcm+vin/2}
@@ -46,10 +34,9 @@ xsampler vinp vinn vrefp vrefn phi2 phi2d fbp fbn pre shp shn vdd 0 sampler
 xintegrator shp shn vrefp vrefn phi1 phi1b eq pre v1p v1n vdd 0 integrator
 xclockgen clk rst_n qp qn phi1 phi1b phi2 phi2d eq pre fbp fbn dout vdd 0 clockgen
 
-* COMPARATOR INPUT LOAD
-* The gates of the comparator's input pair without its clocked tail, so nothing kicks v1.
-xloadp 0 v1p 0 0 sg13_lv_nmos w=4u l=0.6u ng=2
-xloadn 0 v1n 0 0 sg13_lv_nmos w=4u l=0.6u ng=2
+.include $ROOT/benches/v1_load.spi
+
+* DOUT LOAD
 xdoutn dout_load dout 0 0 sg13_lv_nmos w=1u l=0.13u
 xdoutp dout_load dout vdd vdd sg13_lv_pmos w=2u l=0.13u
 

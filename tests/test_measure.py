@@ -140,6 +140,47 @@ def test_hold_needs_enough_cycles():
         measure.hold_drift(times, phi1, v1p, v1n, VDD, 0.0, 4)
 
 
+def run_hold(tmp_path, monkeypatch, steps, drifts, extra=()):
+    write_trace(tmp_path / "hold.txt", *hold_cycles(steps, drifts))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["--vdd", "1.2", "hold", "hold.txt", "--after-ns", "0", "--cycles", "4", *extra])
+
+
+def test_hold_command_line_names_the_worst(tmp_path, monkeypatch, capsys):
+    steps = [2e-3, -2e-3, 2e-3, -2e-3, 2e-3]
+    run_hold(tmp_path, monkeypatch, steps, [40e-6, -20e-6, 40e-6, -20e-6, 40e-6], ["--worst-name", "hold_pct"])
+    out = capsys.readouterr().out
+    assert "hold_pct = 2.0000" in out
+    assert "drift_pct" not in out
+    assert "drift_fixed_uv = 10.000" in out
+
+
+def test_hold_command_line_keeps_its_default_name(tmp_path, monkeypatch, capsys):
+    steps = [2e-3, -2e-3, 2e-3, -2e-3, 2e-3]
+    run_hold(tmp_path, monkeypatch, steps, [-10e-6, 30e-6, -10e-6, 30e-6, -10e-6])
+    out = capsys.readouterr().out
+    assert "drift_pct = 1.5000" in out
+    assert "drift_fixed_uv = 10.000" in out
+
+
+def test_hold_command_line_refuses_too_few_cycles(tmp_path, monkeypatch):
+    with pytest.raises(measure.TraceError):
+        run_hold(tmp_path, monkeypatch, [1e-3, -1e-3, 1e-3], [0, 0, 0], ["--worst-name", "hold_pct"])
+
+
+def test_hold_command_line_refuses_a_garbled_trace(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "tests/cases")
+    with pytest.raises(measure.TraceError):
+        measure.main(["--vdd", "1.2", "hold", "garbled_trace.txt", "--after-ns", "0", "--cycles", "4",
+                      "--worst-name", "hold_pct"])
+
+
+def test_hold_command_line_refuses_a_missing_trace(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        measure.main(["--vdd", "1.2", "hold", "none.txt", "--after-ns", "0", "--cycles", "4", "--worst-name", "hold_pct"])
+
+
 # BOOT CAPACITORS
 def boot_trace(levels):
     times = [k * PERIOD for k in range(len(levels))]

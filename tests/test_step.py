@@ -162,6 +162,17 @@ def test_step_hold_reads_a_run_outside_the_fit(tmp_path, monkeypatch, capsys):
     assert float(out.split("hold_pct = ")[1].split()[0]) == pytest.approx(100 * 30 / 2621, rel=0.01)
 
 
+def test_hold_command_reads_the_step_hold_figure(tmp_path, monkeypatch, capsys):
+    idle = step_run(0.0, 0.0, drift=30e-6)
+    write_run(tmp_path / "idle.txt", idle)
+    write_run(tmp_path / "idle_hold.txt", idle[:4])
+    run_step(tmp_path, monkeypatch, [(0.0, 0.1, {}), (0.0, -0.1, {}), (0.4, 0.1, {}), (0.4, -0.1, {})],
+             ["--hold", "idle.txt"])
+    step_figure = capsys.readouterr().out.split("hold_pct = ")[1].split()[0]
+    measure.main(["hold", "idle_hold.txt", "--after-ns", "4.5", "--cycles", "12", "--worst-name", "hold_pct"])
+    assert f"hold_pct = {step_figure}" in capsys.readouterr().out
+
+
 def test_step_refuses_a_missing_hold_run(tmp_path, monkeypatch):
     with pytest.raises(FileNotFoundError):
         run_step(tmp_path, monkeypatch, [(0.0, 0.1, {}), (0.0, -0.1, {}), (0.4, 0.1, {}), (0.4, -0.1, {})],
