@@ -67,8 +67,8 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
 | agatrickle | 8342 | 1438 |
-| integrator | 30 | 11 |
-| comparator | 89 | 39 |
+| integrator | 34 | 10 |
+| comparator | 81 | 35 |
 
 | Configuration | Bench | Runs | Wall seconds a run |
 |---|---|---|---|
@@ -79,8 +79,8 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 | agatrickle | resolve | slow at −20 and 85 °C | 195, 182 |
 | agatrickle | trim | 40 samples at slow, 27 °C | 55 to 117, 3278 in all |
 | agatrickle | fault resistor_after_switch | make layout and hold at every corner | 132 for the check |
-| integrator | integrator_alone | tt, slow, fast | 6, 5, 5 |
-| comparator | comparator_alone | slow at −20 and 85 °C | 35, 37 |
+| integrator | integrator_alone | tt, slow, fast | 5, 4, 6 |
+| comparator | comparator_alone | slow at −20 and 85 °C | 33, 32 |
 
 Against the clean-clone run of 7b79c52 (2860 s), four changes cut the time. The tb deck loosens the charge tolerance to 1e-13 C (compared with tb_fine above), the hold deck runs its preset at the default tolerance and only the measured cycles at 1e-5, the comparator benches start from the precharge operating point (Design failures, Benches), and the three configurations run side by side. The target of 22 minutes is not met reliably (Design failures, Continuous integration). A second clean-clone run, of commit 2f14711, which differs from 14af417 only in documents, took 1306 s (7497, 1689 and 272 s of CPU) with the same figures, while a few single-core scratch runs shared the machine. The three configurations need 10553 s of CPU, which is 1319 s on eight cores even if no core ever waits, and the modulator's own chain, its tb runs and then its planted fault, took 1438 s with the cores shared.
 
