@@ -34,9 +34,9 @@ def main():
     model.plot(details, folder)
 
     print(f"comparator_noise_estimate_uv = {estimate:.1f}")
-    print(f"c_uv = {loop.c_uv:.3f}")
+    print(f"c_uv = {loop.c_uv:.4f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}" if name in ("a_in", "a_fb", "beta") else f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
