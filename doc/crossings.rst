@@ -348,3 +348,88 @@ with the clock generator's schematic::
 At 0.6 V the same runs read 1.39 and 1.29 ns, so the lower common mode costs
 about 0.04 ns against the 2.0 ns limit. These runs used the comparator bench
 as it stood before its operating-point start.
+
+Model at the crossings
+----------------------
+
+The sndr bench runs the loop fit on the extracted integrator, the comparator
+noise estimate on the comparator's schematic and then the model's amplitude
+sweep (``signoff sim runs/crossings.toml sndr --corner CORNER [--at
+NAME=VALUE]``, at commit 3bd83dd). The noise figure is an estimate from
+``.noise``, and the SNDR is the model's, with seed 1. The CI corners of the
+same commit are in the last three rows (``signoff sim
+signoff/agatrickle.toml sndr --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - a_in
+     - dc_gain
+     - comparator noise (µV)
+     - dead zone (mV)
+     - peak SNDR (dB)
+     - at (dBFS)
+   * - slow, 85 °C
+     - 0.00202
+     - 0.206
+     - 497.6
+     - 3.81
+     - 57.59
+     - −0.5
+   * - fast, 1.08 V
+     - 0.00454
+     - 0.346
+     - 572.3
+     - 5.24
+     - 60.73
+     - −1.5
+   * - fast, −20 °C
+     - 0.00359
+     - 0.303
+     - 433.6
+     - 4.76
+     - 61.37
+     - −1
+   * - ss_bcs
+     - 0.00338
+     - 0.261
+     - 349.7
+     - 4.98
+     - 62.68
+     - −0.5
+   * - ff_wcs
+     - 0.00163
+     - 0.192
+     - 433.6
+     - 3.32
+     - 58.32
+     - −3
+   * - tt
+     - 0.00258
+     - 0.241
+     - 463.5
+     - 4.30
+     - 59.03
+     - −0.5
+   * - slow
+     - 0.00152
+     - 0.159
+     - 349.7
+     - 3.66
+     - 57.58
+     - −3.5
+   * - fast
+     - 0.00466
+     - 0.366
+     - 608.7
+     - 5.12
+     - 61.18
+     - −1
+
+ff_wcs pairs the smallest α with a comparator at −20 °C, whose noise
+estimate (433.6 µV) is well below that at fast (608.7 µV), so it reads
+58.3 dB and not the 54.5 to 55.9 dB that the design review expected from
+510 to 610 µV. The worst case is the slow corner itself, with 57.6 dB at
+−20 °C and at 85 °C. Every crossing meets the 56 dB row, and slow, its 85 °C
+crossing and ff_wcs miss the 59 dB stretch row.

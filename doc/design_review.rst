@@ -228,9 +228,10 @@ name the schematic or the extracted layout and the bench that made them.
    * - V6
      - An α row has no margin.
      - moderate
-     - The integrator's own row is its hold drift in the step bench: 0.18 %
-       (slow), 0.35 % (tt), 0.47 % (fast), extracted (clean-clone CI of
-       09fd661).
+     - The integrator's own row is its hold drift where no comparator
+       kicks, first in the step bench: 0.18 % (slow), 0.35 % (tt), 0.47 %
+       (fast), extracted (clean-clone CI of 09fd661). The row now reads the
+       integrator_alone bench, which holds the drawn integrator alone (M1).
      - signoff/integrator.toml, hold_pct.
    * - V7
      - The crossings missed the integrator's worst hold case.
@@ -241,8 +242,8 @@ name the schematic or the extracted layout and the bench that made them.
    * - V8
      - The SNDR figures do not follow from the linear formula.
      - refuted in part
-     - No change here. The model's sndr bench is to read it.
-     - peak_sndr, pending.
+     - No change here. The model's sndr bench reads it (M3).
+     - peak_sndr.
 
 Budgets set again
 -----------------

@@ -212,7 +212,7 @@ SW_IN on-resistance over budget at the slow corner
 The nominal step fit read a fixed charge on the drawn integrator
    The step bench fitted c = −0.86 ± 0.07 µV at tt on the extracted
    integrator and −0.06 ± 0.04 µV on the schematic (``signoff sim
-   signoff/integrator.toml step --corner tt`` and ``signoff sim
+   signoff/agatrickle.toml step --corner tt`` and ``signoff sim
    signoff/agatrickle.toml step --corner tt --schematic``). The metal3 lines
    from the resistor ends and taps to their tracks cross the axis, so a p
    line and its n twin need two levels. The first drawing stacked them
@@ -381,7 +381,7 @@ The step bench's comparator load did not match the comparator
    with 6u/0.2u. The load now matches. At tt on the extracted integrator, c
    moved from +0.012 to +0.010 µV and a_in from 0.0025864 to 0.002583, and
    a_in/a_fb (0.99771) and hold_pct (0.348 %) did not change (``signoff sim
-   signoff/integrator.toml step --corner tt``).
+   signoff/agatrickle.toml step --corner tt``).
 
 Continuous integration
 ----------------------
