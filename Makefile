@@ -16,7 +16,7 @@ DRAWN := integrator comparator
 # judged against the rows' limits, so a missed row there only means another input.
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: all setup tb sndr logic flow mc mc-loop crossings layout pex pytest signoff test times pending clean
+.PHONY: all setup tb sndr logic flow trim mc mc-loop crossings layout pex pytest signoff test times pending clean
 
 all: test
 
@@ -46,6 +46,16 @@ logic: setup
 
 flow: setup
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt
+
+# PRODUCTION TRIM ON THE MODEL
+# The trim procedure on the model and the decimator RTL for 40 seeded comparator offsets. Another
+# fit goes in a file of its own (TRIM_PARAMETERS) or in options such as TRIM_OPTIONS="--beta 0.996".
+# Misses are printed sample by sample and counted, and do not stop the target.
+TRIM_PARAMETERS ?= runs/trim_slow.toml
+TRIM_OPTIONS ?=
+
+trim: setup
+	$(PYTHON) -m agatrickle.production_trim $(TRIM_PARAMETERS) $(TRIM_OPTIONS)
 
 # COMPARATOR MISMATCH, BEFORE AND AFTER TRIM
 mc: setup

@@ -12,6 +12,7 @@ module agatrickle_model #(
     // COMPARATOR
     parameter real OFFSET = 0.0,            // threshold at trim code 0, volts at v1
     parameter real TRIM_STEP = 1.45e-3,     // threshold change a code
+    parameter real TRIM_STEP_NEGATIVE = TRIM_STEP,  // the same for codes with trim[4] set
     parameter real COMPARATOR_NOISE = 0.0,  // rms a decision, an estimate from .noise
 
     // NOISE SOURCES
@@ -33,16 +34,17 @@ module agatrickle_model #(
 
     real    v1;
     logic   decision;
-    integer seed;
+
+    // A bench may overwrite these two during the preset, so that one compile serves many parts.
+    real    offset = OFFSET;
+    integer seed = SEED;
 
     function automatic real gaussian(input real sigma);
         gaussian = (NOISE != 0) ? sigma * UNIT * $dist_normal(seed, 0, 1000000) : 0.0;
     endfunction
 
-    initial seed = SEED;
-
-    function automatic integer signed_code(input logic [4:0] bits);
-        signed_code = bits[4] ? -int'(bits[3:0]) : int'(bits[3:0]);
+    function automatic real trim_shift(input logic [4:0] bits);
+        trim_shift = bits[4] ? -TRIM_STEP_NEGATIVE * int'(bits[3:0]) : TRIM_STEP * int'(bits[3:0]);
     endfunction
 
     // INTEGRATION, CLK HIGH
@@ -63,7 +65,7 @@ module agatrickle_model #(
     // DECISION, CLK LOW
     always @(negedge clk) begin
         if (rst_n)
-            decision = (v1 + gaussian(COMPARATOR_NOISE)) > (OFFSET + signed_code(trim) * TRIM_STEP);
+            decision = (v1 + gaussian(COMPARATOR_NOISE)) > (offset + trim_shift(trim));
     end
 
 endmodule

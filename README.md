@@ -136,19 +136,32 @@ The sinc² decimator (rtl/decimator.sv) takes din on the falling clk edge, half 
 
 `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
+`make trim` runs the production trim on the real-number model and the decimator RTL (agatrickle/production_trim.py with model/trim_bench.sv), for 40 comparator offsets drawn with a fixed seed and the σ of `make mc`. For each reading the bench applies +100 mV and then −100 mV, keeps the third word after the release (the first loaded more than 2N cycles after it), converts each word to 0.8 V · (2 · word / 27889 − 1) and takes the mean as the offset at the modulator input. The code-0 reading picks the sign of the code, four bisection steps on its magnitude find the code whose reading lies nearest zero, and a last pair of words at that code gives the trimmed offset. kT/C and the comparator noise stay on, as a tester sees them, so each word averages 167 to 334 noisy decisions. Every sample also prints its trimmed offset read once more with both noise sources off. runs/trim_slow.toml holds the parameters with the runs they come from: the step fit at slow on the extracted integrator, the comparator noise estimate, the thresholds at codes ±15 at slow and 27 °C (+21.85 and −21.98 mV) and σ = 4.96 mV. Another fit goes in a file of its own (`make trim TRIM_PARAMETERS=FILE`) or in options (`make trim TRIM_OPTIONS="--beta 0.996 --no-noise"`). Misses are printed and counted, and they don't stop the target.
+
+| Figure, model with the slow fit of the extracted integrator | noise on | `--no-noise` |
+|---|---|---|
+| loop DC gain, trim step at the input | 0.159, 9.17 and 9.23 mV | |
+| untrimmed offset at the input | σ 28.4 mV, −64.7 to +83.0 mV | σ 28.5 mV, −64.5 to +83.3 mV |
+| trimmed offset at the input | σ 2.61 mV, −4.79 to +5.02 mV | σ 2.46 mV, −4.42 to +4.16 mV |
+| codes | −7 to 9, none at full scale | −7 to 9 |
+| within ±1.5 mV | 15 of 40 | 15 of 40 |
+| within ±1.0 mV | 10 of 40 | 11 of 40 |
+
+The procedure is not within ±1.5 mV at the modulator input, although the comparator's own row is met at the comparator. At a DC gain of 0.159 one code moves the input offset by 9.2 mV, so half a step leaves up to ±4.6 mV, as the budget for the loop DC gain expects (Agatrickle architecture, Budgets). The noise adds 0.30 mV rms to a trimmed reading (0.72 mV at most, against the same code read without noise) and changed the code of 2 of the 40 samples, both near the middle between two codes. The 40 samples take 560 Icarus runs and about 10 s.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | sampler, integrator, comparator and clockgen subcircuits, and the top netlist agatrickle.spice |
 | benches/ | ngspice decks of the whole modulator (hold, power, startup, common_mode), block benches (clocks, sampling, step, fit, integrator_alone), the command benches (tb, sndr, resolve, comparator_alone, trim, noise), the drive parts that the decks include (.spi) and the decimator's Icarus testbenches with their script (logic) |
-| agatrickle/ | measurement code: ones density, hold drift, start-up, power, the loop fit, threshold and trim-code searches, the ngspice shared-library and batch drivers, the model's runner, the SNDR and dead-zone measurements, and the readers of the decimator's Icarus output and flow reports |
+| agatrickle/ | measurement code: ones density, hold drift, start-up, power, the loop fit, threshold and trim-code searches, the ngspice shared-library and batch drivers, the model's runner, the production trim, the SNDR and dead-zone measurements, and the readers of the decimator's Icarus output and flow reports |
 | rtl/ | the sinc² decimator |
-| model/ | the real-number SystemVerilog model of the loop and its Icarus testbench |
+| model/ | the real-number SystemVerilog model of the loop, its Icarus testbench and the trim testbench that feeds the decimator RTL |
 | flow/ | the decimator's OpenROAD flow script, its configuration, SDC and routing-track scripts |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | layout/ | the Magic scripts of the two drawn cells, the KLayout step that adds the rhigh layers and the script of doc/layout.png |
 | signoff/ | the sign-off configurations (the modulator and each drawn cell), the locked limits and the pending list |
-| runs/ | the configuration of the crossing runs, which CI does not run |
+| runs/ | the configuration of the crossing runs, which CI does not run, and the parameters of `make trim` |
 | tests/faults/ | the planted faults, as patches |
 | doc/ | design review, design failures, crossings and the layout picture (made by layout/picture.py) |
