@@ -242,6 +242,75 @@ The nominal step fit read a fixed charge on the drawn integrator
      3 µm to 6 and 9 µm), meant to shorten the common-mode swing, read −0.23
      and −0.28 µV against −0.26 µV (same scratch deck) and was not kept.
 
+The loop's DC gain was 0.16 to 0.37
+   The step fits of the extracted integrator give a DC gain a_in/(1 − β) of
+   0.24 (tt), 0.16 (slow) and 0.37 (fast), against at least 0.6 at every
+   corner. On the schematic the fit bench reads 0.304, 0.222 and 0.440
+   (``signoff sim signoff/agatrickle.toml fit --corner C --schematic`` at
+   3181caf). The equalisers return x and the resistor taps to the common mode
+   in every hold, so at each phi1 start C1 gives up the charge that brings
+   them back to v1. Three attempts missed, and the integrator is unchanged.
+
+   * Attempt 1 put a transmission gate (10 µm NMOS on phi1, 10 µm PMOS on
+     phi1b) between each C_SH top and R, and removed the x and tap
+     equalisers with their local eq inverter. eq stayed a port with nothing
+     on it inside. R and x then float in hold. The fit bench read a DC gain
+     of 0.911 (tt), 0.873 (slow) and 0.970 (fast) on the schematic (same
+     command). Power rose from 229.2 to 234.2 µW at tt (``signoff sim
+     signoff/agatrickle.toml power --corner tt --schematic``, before and
+     after), which would take the extracted core from 245.0 µW to about the
+     250 µW limit. The same fits read a_in/a_fb = 3.54, 11.7 and 2.16. The
+     tb bench at tt counted 189 ones at +0.4 V and 37 at
+     −0.6 V, and the model with those fits 256 and 0, so model_agreement
+     missed by 67 counts (``signoff sim signoff/agatrickle.toml tb --corner
+     tt --schematic``).
+
+     R and x keep, from one phi1 to the next, the charge of the top voltage
+     they last saw, so part of each cycle's drive reaches C1 a cycle late.
+     The fit deck alternates the decisions, and a late share m of the
+     feedback then reads as a_fb − m. Scratch copies of the fit deck with a
+     pseudo-random decision pattern (not kept) fitted a term for the previous
+     decision and none for older ones:
+
+     ========================  =====  =====  =====
+     Figure                    tt     slow   fast
+     ========================  =====  =====  =====
+     a_in/(1 − β)              0.907  0.867  0.970
+     feedback a cycle late     37 %   46 %   27 %
+     a_in/(a_fb + m)           0.955  0.923  0.972
+     ========================  =====  =====  =====
+
+     The last line is the gain that a DC input sees. The tb counts agree
+     with it at tt (189 and 37 against 192 and 32), and it is outside the
+     ±3 % budget at tt and slow. Its cause was not found. The late share
+     comes from the capacitance that floats on R and x. With A the part near
+     the C_SH end and B the part near x, each weighted by its position along
+     R, C1 receives a cycle late the charge of about A·B/(A + B), here about
+     15 fF. The rhigh taps alone would keep about 3.6 fF of it with ideal
+     switches.
+
+   * Attempt 2 was attempt 1 with 4 µm halves, to shrink A. At slow the fit
+     bench read a DC gain of 0.886 and a_in/a_fb = 4.32 (same command,
+     scratch copy). Read from the fit's three drives, with a_in taken equal
+     to a_fb, about 38 % of the feedback still came a cycle late, against
+     46 % with 10 µm halves. Sizing does not remove it.
+
+   * Attempt 3 kept the equalisers and shrank what they clear. With SW_IN at
+     6 µm and the x equaliser at 1 µm the fit bench read 0.355 at slow, and
+     with SW_IN at 2 µm 0.535, with a_in/a_fb = 1.035 and a_in 8 % lower
+     (same command, scratch copies). On the first core the extraction added
+     about 20 fF to what the equalisers clear at slow (a leak beyond a_in of
+     0.0081, against 0.0060 on the schematic), so this route misses further
+     once drawn.
+
+   A repair that keeps the loop's form needs a change outside the
+   integrator. The model and its fit can carry the late feedback term, and
+   the fit deck then needs a decision pattern that does not alternate. One
+   cycle of memory was enough above. A phase that connects R to the C_SH top
+   ahead of SW_IN would also work, but the top carries the new feedback only
+   from the phi1 start and R and x settle in several nanoseconds, so that
+   phase would come out of T1.
+
 Comparator
 ----------
 
