@@ -131,18 +131,21 @@ test: pytest layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory times pending; exit $$status
 
-# Wall-clock seconds of each simulation run of the last signoff runs, from its folder's first and
-# last file, and the CPU seconds of each whole configuration. Runs side by side can outnumber the
-# cores, so a run's wall time is an upper bound on its CPU time.
+# CPU seconds of each whole configuration, and the wall and CPU seconds of each simulation run of
+# the last signoff runs. A run's wall time comes from its folder's first and last file, and its CPU
+# time from the cpu_seconds line that agatrickle/cpu.py adds to its log (ngspice for a deck, the
+# command and its children for a command bench). A run without that line prints "none".
 times:
 	@echo "CPU and wall seconds of each configuration:"
 	@for log in build/logs/*.time; do \
 		awk -v name=$$(basename $$log .time) 'NF == 3 { printf "%6.0f CPU  %6.0f wall  %s\n", $$1 + $$2, $$3, name }' $$log; \
 	done
-	@echo "wall seconds of each run (configuration, bench, corner):"
+	@echo "wall and CPU seconds of each run (configuration, bench, corner):"
 	@for run in build/signoff/*/spec/*/*/; do \
 		first=$$(stat -c %Y $$run*.cmd | sort -n | head -1); last=$$(stat -c %Y $$run* | sort -n | tail -1); \
-		echo "$$run" | awk -F/ -v seconds=$$((last - first)) '{ printf "%6d  %s %s %s\n", seconds, $$3, $$5, $$6 }'; \
+		cpu=$$(cat $$run/run.log $$run/command.log 2>/dev/null | sed -n 's/^cpu_seconds = \([0-9.]*\)$$/\1/p' | tail -1); \
+		echo "$$run" | awk -F/ -v seconds=$$((last - first)) -v cpu="$${cpu:-none}" \
+			'{ printf "%6d wall  %8s CPU  %s %s %s\n", seconds, cpu, $$3, $$5, $$6 }'; \
 	done
 
 pending:

@@ -12,5 +12,6 @@ delete all
 option reltol=1e-5
 resume
 wrdata hold.txt v(xdut.phi1) v(xdut.v1p) v(xdut.v1n)
+echo cpu_seconds = `python3 $ROOT/agatrickle/cpu.py --ancestor ngspice`
 .endc
 .end

@@ -83,5 +83,6 @@ save v(phi1) v(v1p) v(v1n)
 option reltol=1e-5
 tran 0.1n 47n 0 0.1n
 wrdata integrator_alone.txt v(phi1) v(v1p) v(v1n)
+echo cpu_seconds = `python3 $ROOT/agatrickle/cpu.py --ancestor ngspice`
 .endc
 .end

@@ -10,5 +10,6 @@ tran 1n 165n
 let bsp = v(xdut.xsampler.bsp_hi) - v(xdut.xsampler.bsp_lo)
 let bsn = v(xdut.xsampler.bsn_hi) - v(xdut.xsampler.bsn_lo)
 wrdata startup.txt bsp bsn v(xdut.v1p) v(xdut.v1n)
+echo cpu_seconds = `python3 $ROOT/agatrickle/cpu.py --ancestor ngspice`
 .endc
 .end
