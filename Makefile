@@ -16,7 +16,7 @@ DRAWN := integrator comparator
 # judged against the rows' limits, so a missed row there only means another input.
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: all setup tb sndr logic flow trim mc mc-loop crossings layout pex pytest signoff test times pending clean
+.PHONY: all setup tb sndr logic flow trim trim-transistors mc mc-loop crossings layout pex pytest signoff test times pending clean
 
 all: test
 
@@ -56,6 +56,19 @@ TRIM_OPTIONS ?=
 
 trim: setup
 	$(PYTHON) -m agatrickle.production_trim $(TRIM_PARAMETERS) $(TRIM_OPTIONS)
+
+# PRODUCTION TRIM ON TRANSISTORS, OUTSIDE CI
+# The same procedure on the whole modulator for a few mismatch samples at slow and 27 C, one job a
+# sample, each reading two runs side by side. The log and each sample's figures are left in build/.
+TRIM_SAMPLES ?= 3
+
+trim-transistors: setup layout
+	@mkdir -p build
+	@status=0; $(SIGNOFF) sim runs/trim_transistors.toml trim_transistors --corner slow --at temp=27 \
+		--samples $(TRIM_SAMPLES) -j $(TRIM_SAMPLES) --out build/trim_transistors > build/trim_transistors.log 2>&1 || status=1; \
+	for log in build/trim_transistors/spec/trim_transistors/*/command.log; do \
+		echo "$$log" >> build/trim_transistors.log; grep " = " $$log >> build/trim_transistors.log; \
+	done; cat build/trim_transistors.log; exit $$status
 
 # COMPARATOR MISMATCH, BEFORE AND AFTER TRIM
 mc: setup
