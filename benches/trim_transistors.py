@@ -1,17 +1,12 @@
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from agatrickle import transistor_trim
+from agatrickle.cpu import children_seconds
 from agatrickle.production_trim import TrimError
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -33,7 +28,7 @@ def main():
     for line in lines:
         print(line)
     print(f"simulations = {modulator.runs}")
-    print(f"cpu_seconds = {cpu_seconds():.0f}")
+    print(f"cpu_seconds = {children_seconds():.0f}")
     return 0
 
 
