@@ -149,19 +149,31 @@ The sinc² decimator (rtl/decimator.sv) takes din on the falling clk edge, half 
 
 The procedure is not within ±1.5 mV at the modulator input, although the comparator's own row is met at the comparator. At a DC gain of 0.159 one code moves the input offset by 9.2 mV, so half a step leaves up to ±4.6 mV, as the budget for the loop DC gain expects (Agatrickle architecture, Budgets). The noise adds 0.30 mV rms to a trimmed reading (0.72 mV at most, against the same code read without noise) and changed the code of 2 of the 40 samples, both near the middle between two codes. The 40 samples take 560 Icarus runs and about 10 s.
 
+### Production trim on transistors
+
+`make trim-transistors` runs the same procedure on the whole transistor modulator for three mismatch samples at slow and 27 °C, outside CI: `signoff sim runs/trim_transistors.toml trim_transistors --corner slow --at temp=27 --samples 3 -j 3`, with the result log in build/trim_transistors.log. The kit's mismatch models act on every device of the macro, so a sample carries the loop's own offset as well as the comparator's. benches/trim_transistors.py ties each trim port to vdd or ground as the code asks and runs the modulator at +100 mV and at −100 mV through the drive's 50 Ω sources, the two runs side by side. A run holds the preset for 16 cycles and then records 356 decisions. The decimator RTL reads each bitstream in Icarus (benches/bitstream_words_tb.sv), and the word whose window opens 20 cycles after the release is kept. With the slow fit, the model reads the offset from such a word within 0.1 mV of a word that opens 300 cycles after the release. The words go through the same offset arithmetic and code search as `make trim`. Transient noise is not simulated, so a reading of a code repeats exactly, and the trimmed offset is the search's own reading of the chosen code. A sample thus takes 10 runs.
+
+| Sample (seed) | Untrimmed offset at the input (mV) | Code | Trimmed offset at the input (mV) | Within ±1.5 mV |
+|---|---|---|---|---|
+| 1 | −46.30 | −5 | −1.20 | yes |
+| 2 | +16.69 | +2 | −1.41 | yes |
+| 3 | +4.10 | 0 | +4.10 | no |
+
+The figures are from `make trim-transistors` at commit 2101723, on the extracted integrator and comparator with the sampler and the clock generator as schematics. Sample 3 misses, because code +1 reads −4.42 mV and code 0 lies nearer zero. One code moves the input offset by 7.6 to 9.4 mV in these readings, close to the 9.2 mV of the model, so the residual of up to half a step is that of the loop's low DC gain (signoff/pending, trim_residual). Each sample used 12000 to 12060 CPU seconds, about 1200 s a run with six runs and two other jobs on the eight cores, and 36070 s in all. The three samples took 102 minutes of wall time. A single run at +100 mV and code 0 on the nominal circuit took 938 CPU seconds and read a word of 15662 (`signoff sim runs/trim_transistors.toml trim_transistors --corner slow --at temp=27 --at reading=0.1`).
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | sampler, integrator, comparator and clockgen subcircuits, and the top netlist agatrickle.spice |
-| benches/ | ngspice decks of the whole modulator (hold, power, startup, common_mode), block benches (clocks, sampling, step, fit, integrator_alone), the command benches (tb, sndr, resolve, comparator_alone, trim, noise), the drive parts that the decks include (.spi) and the decimator's Icarus testbenches with their script (logic) |
-| agatrickle/ | measurement code: ones density, hold drift, start-up, power, the loop fit, threshold and trim-code searches, the ngspice shared-library and batch drivers, the model's runner, the production trim, the SNDR and dead-zone measurements, and the readers of the decimator's Icarus output and flow reports |
+| benches/ | ngspice decks of the whole modulator (hold, power, startup, common_mode, trim_transistors), block benches (clocks, sampling, step, fit, integrator_alone), the command benches (tb, sndr, resolve, comparator_alone, trim, trim_transistors, noise), the drive parts that the decks include (.spi) and the decimator's Icarus testbenches with their script (logic) and the one that reads a recorded bitstream (bitstream_words_tb.sv) |
+| agatrickle/ | measurement code: ones density, hold drift, start-up, power, the loop fit, threshold and trim-code searches, the ngspice shared-library and batch drivers, the model's runner, the production trim on the model and on transistors, the SNDR and dead-zone measurements, and the readers of the decimator's Icarus output and flow reports |
 | rtl/ | the sinc² decimator |
 | model/ | the real-number SystemVerilog model of the loop, its Icarus testbench and the trim testbench that feeds the decimator RTL |
 | flow/ | the decimator's OpenROAD flow script, its configuration, SDC and routing-track scripts |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | layout/ | the Magic scripts of the two drawn cells, the KLayout step that adds the rhigh layers and the script of doc/layout.png |
 | signoff/ | the sign-off configurations (the modulator and each drawn cell), the locked limits and the pending list |
-| runs/ | the configuration of the crossing runs, which CI does not run, and the parameters of `make trim` |
+| runs/ | the configurations of the crossing runs and of `make trim-transistors`, which CI does not run, and the parameters of `make trim` |
 | tests/faults/ | the planted faults, as patches |
 | doc/ | design review, design failures, crossings and the layout picture (made by layout/picture.py) |
