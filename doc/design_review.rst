@@ -265,3 +265,119 @@ Budgets set again
   at slow (alpha_low in signoff/pending).
 - Fixed charge at fast. The step bench reads c = +0.13 ± 0.05 µV at fast on
   the extracted integrator (clean-clone CI of 09fd661), inside 2 µV.
+
+Review of the second landing
+----------------------------
+
+The second landing (corners closed, integrator and comparator drawn and
+extracted) was read from its netlists, layout scripts, benches, configurations
+and records, and from the log of a clean-clone CI run on a second machine. An
+ideal difference-equation loop with the fitted parameters gave the first SNDR
+estimates. The revised plan then had one more review (N1 to N4). Figures below
+name the run that made them and say model, schematic or extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - Each drawn cell's own row was simulated through the sampler and the
+       clock generator, which have no layout, so the cell's configuration
+       held the row open although the extracted cell met it.
+     - serious
+     - The integrator_alone deck drives the C_SH tops from 10 pF through
+       10 Ω and takes phi1, phi1b and eq from bench inverter chains after
+       one 50 Ω source. The comparator_alone script runs the resolve search
+       with phi2 from three bench inverters and the clock generator's input
+       gates as load. On the extracted cells they read hold_pct 0.33 %,
+       0.18 % and 0.37 % (tt, slow, fast) and a resolve time of 1.40 ns
+       (−20 °C) and 1.30 ns (85 °C) at slow.
+     - signoff/integrator.toml (hold_pct), signoff/comparator.toml
+       (resolve_time).
+   * - M2
+     - The loop leaks four times faster than α, so its DC gain is far below
+       one and the comparator's offset, noise and trim step reach the input
+       magnified.
+     - serious
+     - Not mended. The step fits of the extracted integrator give a DC gain
+       a_in/(1 − β) of 0.241 (tt), 0.159 (slow) and 0.366 (fast) against the
+       0.6 budget. Three attempts on the schematic missed (Design failures,
+       Integrator). A switch at the C_SH end of R reads 0.87 to 0.97, but R
+       and x then hand about a third of the feedback to C1 a cycle late,
+       which the model and its fit do not carry, and the tb count at tt
+       differed from the model's by 67. Its PMOS junction would also sit on
+       tops that reach 1.4 V. A smaller SW_IN with the equalisers kept
+       reads at best 0.535 at slow before extraction. The figure stays in
+       signoff/pending (dc_gain). The model takes β from the fit, and the
+       sndr bench prints dc_gain and dead_zone_mv at every corner.
+     - sndr bench (dc_gain, dead_zone_mv); make trim (trim_residual).
+   * - M3
+     - The SNDR margin rests on the comparator's noise.
+     - moderate
+     - The model now measures it at every corner. On the extracted core it reads 59.03 dB (tt), 57.58 dB (slow) and 61.18 dB (fast), model with seed 1 (clean-clone CI of 0b4d9e9), so 56 dB holds with 1.6 dB to spare at slow and the stretch row misses there. The leak repair
+       that was to come first missed (M2), and power leaves no room for a
+       quieter comparator, so the stretch row stays listed
+       (peak_sndr_stretch).
+     - peak_sndr and peak_sndr_stretch at tt, slow and fast.
+   * - M4
+     - The CI time depends on the machine, and a model agreement bench would
+       repeat the 256-cycle transistor run.
+     - serious
+     - The agreement row reads tb.count_difference. The tb bench starts the
+       loop fit beside its transistor run and then runs the model over the
+       same 256 cycles at the same input, so no transistor run is repeated.
+       Budgets are kept in CPU seconds of one run (make times).
+     - model_agreement; the README's run-time table.
+   * - M5
+     - α at slow is below its budget and makes slow the worst corner for
+       comparator noise.
+     - moderate
+     - Kept listed (alpha_low). The model takes the fitted a_in, which is
+       0.00152 at slow on the extracted integrator, and slow is the first
+       corner that the M2 attempts were judged at.
+     - sndr at slow.
+   * - N1
+     - The comparator noise budget no longer protects 56 dB, and the CI
+       corners never pair the noisiest comparator with the smallest α.
+     - serious
+     - noise and sndr ran at the five crossings (doc/crossings.rst, Model at
+       the crossings). The lowest peak is 57.59 dB (ss, 1.08 V, 85 °C), and
+       ff_wcs reads 58.32 dB, so 56 dB holds there. The noise estimate at
+       fast (609 µV) stays above the 0.45 mV budget that a DC gain below 0.5
+       calls for, and it is listed with the gain (dc_gain,
+       peak_sndr_stretch).
+     - make crossings; the sndr runs in doc/crossings.rst.
+   * - N2
+     - The production trim misses ±1.5 mV at the modulator input while the
+       comparator row passes.
+     - serious
+     - make trim prints the residual at the input. On the model with the slow
+       fit it leaves 15 of 40 samples within ±1.5 mV (residuals −4.79 to
+       +5.02 mV), because one code moves the input by 9.2 mV at a DC gain of
+       0.159. It stays listed (trim_residual) with the DC gain (M2).
+     - make trim; make trim-transistors.
+   * - N3
+     - The first planted model fault (R written as 14 kΩ) would fall under
+       56 dB at fast alone.
+     - serious
+     - The model fault is C1's unit side written as 9.1 µm instead of
+       28.8 µm, in the schematic and the layout script together. On a
+       patched copy the sndr bench read 49.87 dB (tt), 49.97 dB (slow) and
+       49.16 dB (fast), model on the extracted core, against 56 dB.
+     - [[fault]] c1_unit_small (spec:peak_sndr).
+   * - N4
+     - A fit that follows the tb transistor run makes a long chain, and about
+       nine fits run in CI.
+     - serious
+     - The fit deck (benches/fit.sp) keeps four forced-bit runs, six
+       measured cycles and reltol 1e-4. It took 73 CPU s at tt against
+       253 s for the step bench and about 424 s for a tb run, with a_in
+       within 0.05 % and 1 − β within 0.2 % of the step fit. tb starts it
+       beside its transistor run. Sharing one fit between benches is not
+       done, because benches share no results.
+     - the fit bench; the README's run-time table.

@@ -179,7 +179,9 @@ The loop leaks three times faster than α
    SW_IN closing v1 loses 0.65 % of itself to the junction x and the SW_IN
    channel, whose differential charge eq and the tap equalisers clear in
    every hold (about 65 fF against 10 pF). The leak is the price of the R1
-   equalisers. It is kept, and the model takes β from the step bench.
+   equalisers. It is kept, and the model takes β from the step bench. On
+   the extracted integrator the leak is 2.7 to 6.3 times α (The loop's DC
+   gain was 0.16 to 0.37, below).
 
 The preset left v1 at 583 mV
    The gated divider's PMOS (4 µm) dropped 114 mV and its NMOS (2 µm) 80 mV,
@@ -484,6 +486,14 @@ The clean-clone CI took far longer than 22 minutes
      the run cannot end before about 1320 s even with no core idle, and the
      modulator's tb runs and planted fault took 1438 s with the cores
      shared. A second run of the same code (2f14711) took 1306 s with 9458 s
-     of CPU, so the target is met in some runs and not in others. It stays
+     of CPU, so the target is met in some runs and not in others. It was
      listed in signoff/pending as ci_time.
+
+   The CI budget is now 30 minutes on the slower machine, kept in CPU seconds
+   of one run. With the model's rows, the decimator and its flow and the
+   model fault added, the clean-clone run of 0b4d9e9 took 1638 s with
+   10249 s of CPU, within 30 minutes but not within 22. The tb bench runs the
+   model on its own transistor run, and the fit that it starts beside that
+   run costs 73 CPU s at tt. Every run's CPU seconds are now in its log and
+   in make times (README, Run times).
 

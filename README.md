@@ -15,10 +15,13 @@ Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim. The integr
 
 ## Results
 
-The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 09fd661, with fixed seeds. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
+The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 0b4d9e9, with fixed seeds. The model rows run the real-number model with the loop parameters that the fit bench measured on the extracted core in the same run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
+| peak_sndr, model, 300 kHz | ≥ 56 dB | 59.03 dB at −0.5 dBFS | 57.58 dB at −3.5 dBFS | 61.18 dB at −1 dBFS | sndr |
+| peak_sndr_stretch, model (stretch) | ≥ 59 dB | 59.03 dB | 57.58 dB, missed | 61.18 dB | sndr |
+| model_agreement, model count less the transistors', +0.4 V | within ±4 | +1 (192 against 191) | 0 (191) | +1 (192 against 191) | tb |
 | ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.746 (191) | 0.746 (191) | tb |
 | ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.129 (33) | | | tb |
 | hold_drift, zero input | ≤ 5 % | 0.46 % | 0.26 % | 0.54 % | hold |
@@ -27,21 +30,28 @@ The integrator and the comparator are simulated from their extracted layouts, an
 | trimmed_offset_stretch, within ±1.0 mV | ≥ 38 of 40 | | 40 of 40 | | trim |
 | power, supply and references | ≤ 250 µW | 245.0 µW | | | power |
 | startup, cycles until both boot capacitors hold | ≤ 8 | 1 | 1 | 1 | startup |
+| decimator_bench, decimator_checks, decimator_reset, RTL | 0 failures, ≥ 100 checks, 0 unknown | 0, 173, 0 | | | logic |
+| decimator_route, decimator_setup, decimator_hold | 0 violations, slack ≥ 0 | 0, 1.885 ns (slow), 0.176 ns (fast) | | | flow |
 
 More figures of the same runs:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
+| loop DC gain a_in/(1 − β), extracted fit | 0.241 | 0.159 | 0.366 | sndr |
+| dead zone about zero input, model | ±4.30 mV | ±3.66 mV | ±5.12 mV | sndr |
+| a_in and a_fb, fit bench on the extracted core | 0.002582 and 0.002589 | 0.001521 and 0.001538 | 0.004665 and 0.004677 | sndr |
+| comparator noise a decision, estimate from .noise on the schematic | 464 µV | 350 µV | 609 µV | sndr |
+| model count at −0.6 V, tt | 34 against 33 | | | tb |
 | supply and reference power | 224.1 and 20.9 µW | | | power |
 | fixed drift a cycle (drift_fixed_uv) | 0.62 µV | 0.56 µV | −0.72 µV | hold |
 | v1 common mode after preset | 595.5 mV | 581.6 mV | 595.6 mV | startup |
 | untrimmed offset, 40 samples | | σ 4.96 mV, −9.95 to 9.05 mV | | trim |
-| trimmed offset, 40 samples | | σ 0.47 mV, −0.70 to 0.89 mV, codes −6 to 7 | | trim |
+| trimmed offset, 40 samples | | σ 0.48 mV, −0.70 to 0.89 mV, codes −6 to 7 | | trim |
 | threshold at code +15 and −15 | | +18.84 and −18.97 mV (−20 °C), +25.87 and −26.01 mV (85 °C) | | resolve |
 
 At 27 °C the codes ±15 reach +21.85 and −21.98 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`, with the bench that starts from the precharge operating point), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch (5.75 mV, `make mc-loop` on the integrator as now drawn), 20.6 mV.
 
-Each drawn cell's own row is judged on a bench that holds that cell alone. The integrator_alone deck drives the C_SH tops from 10 pF through 10 Ω with the alternating feedback step of the idle loop, and takes phi1, phi1b and eq from bench inverter chains after one 50 Ω clock source. The comparator_alone script runs the resolve search with phi2 from three bench inverters and qp and qn loaded with the clock generator's inputs. The table gives their figures on the extracted cells, from `signoff run signoff/integrator.toml` and `signoff run signoff/comparator.toml`, beside those of the benches that drive each extracted cell through the sampler and the clock generator.
+Each drawn cell's own row is judged on a bench that holds that cell alone. The integrator_alone deck drives the C_SH tops from 10 pF through 10 Ω with the alternating feedback step of the idle loop, and takes phi1, phi1b and eq from bench inverter chains after one 50 Ω clock source. The comparator_alone script runs the resolve search with phi2 from three bench inverters and qp and qn loaded with the clock generator's inputs. The table gives their figures on the extracted cells, from `signoff run signoff/integrator.toml` and `signoff run signoff/comparator.toml` in the clean-clone CI of 0b4d9e9, beside those of the benches that drive each extracted cell through the sampler and the clock generator.
 
 | Row | Bench | tt | slow | fast |
 |---|---|---|---|---|
@@ -56,39 +66,44 @@ The step bench stays a block bench of the modulator's configuration (`signoff si
 
 The same step runs fit a fixed charge c of +0.010 ± 0.063 µV (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast) a cycle on the nominal circuit, a loop offset c/α of +0.004, +0.28 and +0.03 mV. The integrator's crossing tap lines are now drawn symmetrically about the axis (Design failures, Integrator). tt and slow read zero within their standard error, and fast lies 2.9 standard errors from it. At reltol 1e-6 fast reads +0.113 ± 0.045 µV (`signoff sim signoff/agatrickle.toml step_fine --corner fast`), so what is left is not the tolerance, and fast stays listed in signoff/pending.
 
-The rows of the real-number model are not built yet. They stand in `signoff/pending`, which `make test` prints, with the parts still to come. The decimator's rows are described under Set-up and use.
+The model's rows take a_in, a_fb, β and c from the fit bench (benches/fit.sp), four forced-bit runs of the sampler, the extracted integrator and the clock generator, at the same corner. The tb bench starts the fit beside its transistor run, then runs the model over the same 256 cycles at the same input with its noise off, so model_agreement needs no second transistor run. The sndr bench runs the fit and the comparator noise bench (on the comparator's schematic, whose device names it probes) and then the model with a 39.7 kHz sine (bin 13 of 2^15 points, Hann window) over an amplitude sweep from −40 to 0 dBFS, with kT/C and the comparator noise on and seed 1. `make sndr CORNER=C` runs the same bench and leaves the spectrum and the SNDR against amplitude as PNG files in build/sndr-C. The stretch row misses at slow, where α is smallest and the comparator noise reaches the input through the loop's low DC gain. The datasheet (doc/datasheet.rst) gathers these figures with its plots, which doc/plots.py makes from this run. The decimator's benches are described under Set-up and use.
 
 The tb count at +0.4 V and tt was compared once, on the schematic before this layout, between the default tolerance (reltol 1e-4) and reltol 1e-5 (the tb_fine deck). Both gave 194 ones in 256. The tb deck now also sets the charge tolerance to 1e-13 C, ten times the default. On the extracted core of commit d1a18d2 at tt, it and the tb_fine deck both gave 191 ones in 256, as did the tb deck at the default charge tolerance in the clean-clone CI of 7b79c52. Four single decisions differ from the tb_fine run, the first in cycle 83. The two decks were run with ngspice directly on the netlist that signoff wrote for tb_fine, because signoff stops a run after 45 minutes and tb_fine took 2663 s alone against 936 s for tb.
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration and the wall seconds of every simulation run. The three configurations run side by side (`make signoff`), the comparator's at a lower priority, so a run's wall time is only an upper bound on its CPU time. The figures are from the clean-clone `.ci/run` of commit 14af417, which took 1456 s in all. Its rows read exactly as in the run of 09fd661 above. The integrator and comparator rows are from `signoff run signoff/integrator.toml` and `signoff run signoff/comparator.toml` on the benches that hold each cell alone, run one after the other at nice 5 under `/usr/bin/time` and read with `make times`, not from CI. Through the sampler and the clock generator the two configurations took 1890 and 321 s of CPU in that CI run.
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 0b4d9e9 on eight cores, which took 1638 s in all (27.3 minutes, against 30) with 10249 s of CPU.
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
-| agatrickle | 8342 | 1438 |
-| integrator | 34 | 10 |
-| comparator | 81 | 35 |
+| agatrickle | 9930 | 1604 |
+| integrator | 77 | 52 |
+| comparator | 206 | 640 |
 
-| Configuration | Bench | Runs | Wall seconds a run |
+| Configuration | Bench | Runs | CPU seconds a run |
 |---|---|---|---|
-| agatrickle | tb | tt, slow, fast, tt at −0.6 V | 1263, 1266, 1188, 1255 |
-| agatrickle | hold | tt, slow, fast | 237, 266, 223 |
-| agatrickle | power | tt | 523 |
-| agatrickle | startup | tt, slow, fast | 94, 110, 108 |
-| agatrickle | resolve | slow at −20 and 85 °C | 195, 182 |
-| agatrickle | trim | 40 samples at slow, 27 °C | 55 to 117, 3278 in all |
-| agatrickle | fault resistor_after_switch | make layout and hold at every corner | 132 for the check |
-| integrator | integrator_alone | tt, slow, fast | 5, 4, 6 |
-| comparator | comparator_alone | slow at −20 and 85 °C | 33, 32 |
+| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 1118, 1169, 1105, 1100 |
+| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 212, 208, 206 |
+| agatrickle | hold | tt, slow, fast | 143, 162, 139 |
+| agatrickle | power | tt | 360 |
+| agatrickle | startup | tt, slow, fast | 71, 66, 51 |
+| agatrickle | resolve | slow at −20 and 85 °C | 115, 119 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 47 to 86, 2604 in all |
+| agatrickle | logic | once | 0.8 |
+| agatrickle | flow | once | 202 |
+| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 140, 139, 129 |
+| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 110, 119, 95 |
+| agatrickle | fault second_comb_delay | logic | 1.1 |
+| integrator | integrator_alone | tt, slow, fast | 7.1, 8.0, 7.7 |
+| comparator | comparator_alone | slow at −20 and 85 °C | 74, 74 |
 
-Against the clean-clone run of 7b79c52 (2860 s), four changes cut the time. The tb deck loosens the charge tolerance to 1e-13 C (compared with tb_fine above), the hold deck runs its preset at the default tolerance and only the measured cycles at 1e-5, the comparator benches start from the precharge operating point (Design failures, Benches), and the three configurations run side by side. The target of 22 minutes is not met reliably (Design failures, Continuous integration). A second clean-clone run, of commit 2f14711, which differs from 14af417 only in documents, took 1306 s (7497, 1689 and 272 s of CPU) with the same figures, while a few single-core scratch runs shared the machine. The three configurations need 10553 s of CPU, which is 1319 s on eight cores even if no core ever waits, and the modulator's own chain, its tb runs and then its planted fault, took 1438 s with the cores shared.
+The fit bench alone took 73 CPU s at tt (`signoff sim signoff/agatrickle.toml fit --corner tt`), less than a fifth of the transistor run beside it. The longest chain is the modulator's configuration. Its row runs took 1339 s of wall time, bounded by the four tb runs (1048 to 1131 s of wall time each), and its planted faults then took 264 s. The comparator's configuration runs at the lower priority and used 206 s of CPU over 640 s of wall time. The whole run needs 10249 s of CPU, which is 1281 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion. Against the clean-clone run of 14af417 (1456 s, 10553 s of CPU) this run adds the model's rows, the decimator and its flow and the model fault, while the agreement row reads the tb runs themselves, so no transistor run is repeated.
 
 ## Known limits
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The row of each drawn cell's own configuration is met on its extraction, on a bench that holds that cell alone.
 
-Some block budgets are not met, and signoff/pending lists each with its figure. α at the slow corner is below its budget, because the equalisers clear the charge of the junction x and the SW_IN channel every hold. That also makes the loop leak three times faster than α. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV), and the whole `.ci/run` takes longer than its 22-minute target. The C_SH bottoms now stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
+Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.241 (tt), 0.159 (slow) and 0.366 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.3 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.7 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
@@ -134,7 +149,7 @@ The sinc² decimator (rtl/decimator.sv) takes din on the falling clk edge, half 
 
 `make flow` runs flow/decimator.sh, which takes the RTL through the kit's stock OpenROAD flow into build/flow with flow/config.mk and flow/decimator.sdc. The flow repairs and times the slow and fast Liberty corners with a 5 % derate, and din is constrained 0.173 to 0.455 ns after the clk rise, the range of the clocks bench. `signoff sim signoff/agatrickle.toml flow --corner tt` printed route_violations = 0, a setup slack of 1.885 ns (slow, 3.772 ns at fast) and a hold slack of 0.176 ns (fast, 0.424 ns at slow), on the routed layout with OpenRCX parasitics. It took 147 CPU seconds and 142 s of wall time.
 
-`make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
+`python3 doc/plots.py --run build/signoff/agatrickle` makes the datasheet's plots (doc/*.png, except layout.png) again from the last `make test`, in about a minute. `make mc` runs the 40 mismatch samples of the comparator trim bench at the slow corner and prints the offset before and after trim. `.ci/run` installs the packages that the tests use and runs `make test`.
 
 `make trim` runs the production trim on the real-number model and the decimator RTL (agatrickle/production_trim.py with model/trim_bench.sv), for 40 comparator offsets drawn with a fixed seed and the σ of `make mc`. For each reading the bench applies +100 mV and then −100 mV, keeps the third word after the release (the first loaded more than 2N cycles after it), converts each word to 0.8 V · (2 · word / 27889 − 1) and takes the mean as the offset at the modulator input. The code-0 reading picks the sign of the code, four bisection steps on its magnitude find the code whose reading lies nearest zero, and a last pair of words at that code gives the trimmed offset. kT/C and the comparator noise stay on, as a tester sees them, so each word averages 167 to 334 noisy decisions. Every sample also prints its trimmed offset read once more with both noise sources off. runs/trim_slow.toml holds the parameters with the runs they come from: the step fit at slow on the extracted integrator, the comparator noise estimate, the thresholds at codes ±15 at slow and 27 °C (+21.85 and −21.98 mV) and σ = 4.96 mV. Another fit goes in a file of its own (`make trim TRIM_PARAMETERS=FILE`) or in options (`make trim TRIM_OPTIONS="--beta 0.996 --no-noise"`). Misses are printed and counted, and they don't stop the target.
 
@@ -176,4 +191,4 @@ The figures are from `make trim-transistors` at commit 2101723, on the extracted
 | signoff/ | the sign-off configurations (the modulator and each drawn cell), the locked limits and the pending list |
 | runs/ | the configurations of the crossing runs and of `make trim-transistors`, which CI does not run, and the parameters of `make trim` |
 | tests/faults/ | the planted faults, as patches |
-| doc/ | design review, design failures, crossings and the layout picture (made by layout/picture.py) |
+| doc/ | the datasheet with its plots (made by doc/plots.py from a signoff run), design review, design failures, crossings and the layout picture (made by layout/picture.py) |
