@@ -497,3 +497,16 @@ The clean-clone CI took far longer than 22 minutes
    run costs 73 CPU s at tt. Every run's CPU seconds are now in its log and
    in make times (README, Run times).
 
+   Where the tb run's time goes was read once with ``rusage all`` on the
+   netlists of that CI run, run alone with ngspice outside signoff. At tt the
+   run took 767 CPU s for 55140 accepted and 14201 rejected time points and
+   261433 iterations, and 90 % of it went to loading the devices (the PSP
+   models), 6 % to factoring. About 4.7 iterations a point and a rejected
+   point for every four accepted come from the clock and latch edges of 274
+   cycles. Raising the 0.1 ns maximum step to 0.2 ns and 0.5 ns cut the run
+   to 695 and 676 CPU s (40024 accepted points at 0.5 ns) with the same 256
+   decisions at tt. At 0.5 ns fast and −0.6 V at tt kept every decision too,
+   but slow counted 192 ones against 191, one decision apart, so the step
+   moves the count and stays at 0.1 ns. In CI, with every core busy, the
+   same run takes about 1100 CPU s.
+
