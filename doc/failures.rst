@@ -508,5 +508,6 @@ The clean-clone CI took far longer than 22 minutes
    decisions at tt. At 0.5 ns fast and −0.6 V at tt kept every decision too,
    but slow counted 192 ones against 191, one decision apart, so the step
    moves the count and stays at 0.1 ns. In CI, with every core busy, the
-   same run takes about 1100 CPU s.
+   whole tb bench (this run, the fit beside it and the model after it)
+   takes about 1100 CPU s.
 
