@@ -319,9 +319,12 @@ name the run that made them and say model, schematic or extracted.
    * - M3
      - The SNDR margin rests on the comparator's noise.
      - moderate
-     - The model now measures it at every corner. On the extracted core it reads 59.03 dB (tt), 57.58 dB (slow) and 61.18 dB (fast), model with seed 1 (clean-clone CI of 0b4d9e9), so 56 dB holds with 1.6 dB to spare at slow and the stretch row misses there. The leak repair
-       that was to come first missed (M2), and power leaves no room for a
-       quieter comparator, so the stretch row stays listed
+     - The model now measures it at every corner. With the fits of the
+       extracted core it reads 59.03 dB (tt), 57.58 dB (slow) and 61.18 dB
+       (fast), seed 1 (clean-clone CI of 0b4d9e9), so 56 dB holds with
+       1.6 dB to spare at slow and the stretch row misses there. The leak
+       repair that was to come first missed (M2), and power leaves no room
+       for a quieter comparator, so the stretch row stays listed
        (peak_sndr_stretch).
      - peak_sndr and peak_sndr_stretch at tt, slow and fast.
    * - M4
@@ -347,9 +350,9 @@ name the run that made them and say model, schematic or extracted.
      - serious
      - noise and sndr ran at the five crossings (doc/crossings.rst, Model at
        the crossings). The lowest peak is 57.59 dB (ss, 1.08 V, 85 °C), and
-       ff_wcs reads 58.32 dB, so 56 dB holds there. The noise estimate at
-       fast (609 µV) stays above the 0.45 mV budget that a DC gain below 0.5
-       calls for, and it is listed with the gain (dc_gain,
+       ff_wcs reads 58.32 dB, so 56 dB holds there. The noise estimates at
+       tt (464 µV) and fast (609 µV) stay above the 0.45 mV budget that a DC
+       gain below 0.5 calls for, and they are listed with the gain (dc_gain,
        peak_sndr_stretch).
      - make crossings; the sndr runs in doc/crossings.rst.
    * - N2
@@ -376,8 +379,10 @@ name the run that made them and say model, schematic or extracted.
      - serious
      - The fit deck (benches/fit.sp) keeps four forced-bit runs, six
        measured cycles and reltol 1e-4. It took 73 CPU s at tt against
-       253 s for the step bench and about 424 s for a tb run, with a_in
-       within 0.05 % and 1 − β within 0.2 % of the step fit. tb starts it
+       253 s for the step bench, with a_in within 0.05 % and 1 − β within
+       0.2 % of the step fit. The tb deck's transistor run took 767 CPU s at
+       tt, run alone with ngspice on the netlists of the clean-clone CI of
+       0b4d9e9. tb starts it
        beside its transistor run. Sharing one fit between benches is not
        done, because benches share no results.
      - the fit bench; the README's run-time table.
