@@ -11,8 +11,8 @@ The loop filter is a passive switched-capacitor integrator run in ultra
 incomplete settling. A bootstrapped sample-and-hold on 10 pF a side
 (C_SH) charges the integration capacitor C1 (10 pF a side) through a 140 kΩ
 rhigh resistor R and the input switch SW_IN during the integration phase, so
-only 0.15 to 0.47 % of the charge difference moves in each cycle. The bottom plates of
-C_SH carry the feedback. A dynamic latch comparator, with a 5-bit
+only 0.15 to 0.47 % of the charge difference moves in each cycle. The bottom
+plates of C_SH carry the feedback. A dynamic latch comparator, with a 5-bit
 sign-magnitude capacitive trim on its drain nodes, is the only active circuit.
 A clock generator makes the two non-overlapping phases, the equaliser and
 preset controls and the output flip-flop.
@@ -72,8 +72,8 @@ Ports
      - trim magnitude, 8, 4, 2 and 1 units
    * - dout
      - out
-     - bit stream, valid from 173 to 455 ps after the clk rise until the
-       next rise
+     - bit stream, changing 173 to 455 ps after the clk rise (clocks
+       bench, clock generator schematic)
    * - vdd, vss
      - supply
      -
@@ -85,7 +85,7 @@ cycles. Its reset is synchronous and active low.
 Performance
 -----------
 
-All figures below come from one run of ``signoff run
+The figures of the table come from one run of ``signoff run
 signoff/agatrickle.toml`` that ``make test`` made on a clean clone of commit
 0b4d9e9, with fixed seeds. The integrator and the comparator are simulated
 from their extracted layouts, and the sampler and the clock generator from
