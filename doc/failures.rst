@@ -492,7 +492,13 @@ The clean-clone CI took far longer than 22 minutes
    The CI budget is now 30 minutes on the slower machine, kept in CPU seconds
    of one run. With the model's rows, the decimator and its flow and the
    model fault added, the clean-clone run of 0b4d9e9 took 1638 s with
-   10249 s of CPU, within 30 minutes but not within 22. The tb bench runs the
+   10249 s of CPU, within 30 minutes but not within 22. A second run, of
+   37dbe98 (documents only changed), took 1803 s with 11232 s of CPU on the same
+   machine (each bench from 17 % less to 16 % more, 10 % more in all), so
+   30 minutes are met only in some runs. The machine is busy on every core for most of the run, so
+   only less CPU shortens it. The largest items are the four tb benches
+   (about 4800 s), the 40 trim samples (about 2600 s) and the planted
+   faults (about 700 s). The tb bench runs the
    model on its own transistor run, and the fit that it starts beside that
    run costs 73 CPU s at tt. Every run's CPU seconds are now in its log and
    in make times (README, Run times).

@@ -72,7 +72,7 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 0b4d9e9 on eight cores, which took 1638 s in all (27.3 minutes, against 30) with 10249 s of CPU.
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 0b4d9e9 on eight cores, which took 1638 s in all (27.3 minutes, against 30) with 10249 s of CPU. A second clean-clone run, of commit 37dbe98, which differs from it only in documents and signoff/pending, read the same rows and took 1803 s with 11232 s of CPU (each bench from 17 % less to 16 % more, 10 % more in all), so the 30 minutes are met only in some runs (signoff/pending, ci_time).
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
@@ -103,7 +103,7 @@ The fit bench alone took 73 CPU s at tt (`signoff sim signoff/agatrickle.toml fi
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The row of each drawn cell's own configuration is met on its extraction, on a bench that holds that cell alone.
 
-Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.241 (tt), 0.159 (slow) and 0.366 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.3 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.7 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
+Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.241 (tt), 0.159 (slow) and 0.366 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.3 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.7 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The whole `.ci/run` took 1638 s in one clean-clone run and 1803 s in another, against 30 minutes. The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
