@@ -14,7 +14,7 @@ import numpy as np
 from agatrickle import model, search
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = (ROOT / "model" / "trim_bench.sv", ROOT / "model" / "agatrickle_model.sv", ROOT / "rtl" / "decimator.sv")
+SOURCES = (ROOT / "model" / "trim_bench.sv", ROOT / "model" / "agatrickle_model.sv", ROOT / "rtl" / "decimator.sv", ROOT / "model" / "word_log.sv")
 TOP = "trim_bench"
 RATIO = 167
 FULL_SCALE_WORD = RATIO ** 2

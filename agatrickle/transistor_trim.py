@@ -11,7 +11,7 @@ from agatrickle.production_trim import LEVEL, RATIO, TrimError, offset_from_word
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim_transistors.sp"
 DRIVE = ROOT / "benches" / "modulator_drive.spi"
-WORD_BENCH = (ROOT / "benches" / "bitstream_words_tb.sv", ROOT / "rtl" / "decimator.sv")
+WORD_BENCH = (ROOT / "benches" / "bitstream_words_tb.sv", ROOT / "rtl" / "decimator.sv", ROOT / "model" / "word_log.sv")
 TOP = "bitstream_words_tb"
 
 # BITSTREAM

@@ -9,8 +9,7 @@ module bitstream_words_tb;
 
     // STIMULUS, SET WITH PLUSARGS
     integer lead = 0;                 // zero bits ahead of the recorded ones
-    integer words = 3;                // words written, counted from the release
-    reg [8*256-1:0] bits_path, words_path;
+    reg [8*256-1:0] bits_path;
 
     reg          stream [0:CAPACITY-1];
     integer      length = 0;          // bits read from the file
@@ -22,20 +21,18 @@ module bitstream_words_tb;
 
     integer file, status, value;
     integer edges = 0;                // rising edges so far
-    integer cycle = 0;                // rising edges since the release
-    integer count = 0;
 
     decimator filter (.clk(clk), .rst_n(rst_n), .din(din), .dout(dout), .valid(valid));
+    word_log log (.clk(clk), .rst_n(rst_n), .dout(dout), .valid(valid));  // +words=PATH, +count=N
 
     always #(PERIOD / 2) clk = ~clk;
 
     initial begin
-        if (!$value$plusargs("bits=%s", bits_path) || !$value$plusargs("words=%s", words_path)) begin
-            $display("bitstream_words_tb: +bits=PATH and +words=PATH are required");
+        if (!$value$plusargs("bits=%s", bits_path)) begin
+            $display("bitstream_words_tb: +bits=PATH is required");
             $finish;
         end
         void'($value$plusargs("lead=%d", lead));
-        void'($value$plusargs("count=%d", words));
 
         // BITSTREAM
         // One bit a line. Anything else ends the bench before a word is written.
@@ -55,12 +52,6 @@ module bitstream_words_tb;
         end
         $fclose(file);
 
-        file = $fopen(words_path, "w");
-        if (file == 0) begin
-            $display("bitstream_words_tb: can't open %0s", words_path);
-            $finish;
-        end
-
         // RELEASE
         // rst_n rises mid clk low after the first rising edge, so the first bit driven is the
         // first one the integrators take. The lead of zero bits lets a later word, the first
@@ -77,23 +68,6 @@ module bitstream_words_tb;
         end
         din <= #(CLK_TO_DOUT) (edges < lead) ? 1'b0 : stream[edges - lead];
         edges = edges + 1;
-    end
-
-    // WORDS
-    // The same lines as the trim bench: the rising edge since the release that loaded the word, and the word.
-    always @(negedge clk) begin
-        if (rst_n) begin
-            cycle = cycle + 1;
-            if (valid === 1'b1) begin
-                count = count + 1;
-                $fwrite(file, "word %0d %0d\n", cycle, dout);
-                if (count == words) begin
-                    $fwrite(file, "end %0d\n", count);
-                    $fclose(file);
-                    $finish;
-                end
-            end
-        end
     end
 
 endmodule
