@@ -494,8 +494,9 @@ The clean-clone CI took far longer than 22 minutes
    model fault added, the clean-clone run of 0b4d9e9 took 1638 s with
    10249 s of CPU, within 30 minutes but not within 22. A second run, of
    37dbe98 (documents only changed), took 1803 s with 11232 s of CPU on the same
-   machine (each bench from 17 % less to 16 % more, 10 % more in all), so
-   30 minutes are met only in some runs. The machine is busy on every core for most of the run, so
+   machine (each bench from 17 % less to 16 % more, 10 % more in all), and a
+   third, of d08f805, took 1621 s with 9935 s of CPU, so 30 minutes are met
+   only in some runs. The machine is busy on every core for most of the run, so
    only less CPU shortens it. The largest items are the four tb benches
    (about 4800 s), the 40 trim samples (about 2600 s) and the planted
    faults (about 700 s). The tb bench runs the

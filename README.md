@@ -72,38 +72,37 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 0b4d9e9 on eight cores, which took 1638 s in all (27.3 minutes, against 30) with 10249 s of CPU. A second clean-clone run, of commit 37dbe98, which differs from it only in documents and signoff/pending, read the same rows and took 1803 s with 11232 s of CPU (each bench from 17 % less to 16 % more, 10 % more in all), so the 30 minutes are met only in some runs (signoff/pending, ci_time).
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit d08f805 on eight cores, which took 1621 s in all (27.0 minutes, against 30) with 9935 s of CPU, and whose rows read exactly as in the run of 0b4d9e9 above. Two earlier clean-clone runs, of 0b4d9e9 and of 37dbe98, which differ from it only in documents, signoff/pending and the two trim testbenches, which the sign-off runs do not simulate, took 1638 s (10249 s of CPU) and 1803 s (11232 s), so the 30 minutes are met only in some runs (signoff/pending, ci_time).
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
-| agatrickle | 9930 | 1604 |
-| integrator | 77 | 52 |
-| comparator | 206 | 640 |
+| agatrickle | 9654 | 1595 |
+| integrator | 68 | 50 |
+| comparator | 186 | 595 |
 
 | Configuration | Bench | Runs | CPU seconds a run |
 |---|---|---|---|
-| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 1118, 1169, 1105, 1100 |
-| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 212, 208, 206 |
-| agatrickle | hold | tt, slow, fast | 143, 162, 139 |
-| agatrickle | power | tt | 360 |
-| agatrickle | startup | tt, slow, fast | 71, 66, 51 |
-| agatrickle | resolve | slow at −20 and 85 °C | 115, 119 |
-| agatrickle | trim | 40 samples at slow, 27 °C | 47 to 86, 2604 in all |
-| agatrickle | logic | once | 0.8 |
-| agatrickle | flow | once | 202 |
-| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 140, 139, 129 |
-| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 110, 119, 95 |
-| agatrickle | fault second_comb_delay | logic | 1.1 |
-| integrator | integrator_alone | tt, slow, fast | 7.1, 8.0, 7.7 |
-| comparator | comparator_alone | slow at −20 and 85 °C | 74, 74 |
+| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 1092, 1078, 1033, 1028 |
+| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 196, 190, 199 |
+| agatrickle | hold | tt, slow, fast | 166, 142, 132 |
+| agatrickle | power | tt | 342 |
+| agatrickle | startup | tt, slow, fast | 49, 79, 49 |
+| agatrickle | resolve | slow at −20 and 85 °C | 106, 97 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 54 to 93, 2601 in all |
+| agatrickle | logic | once | 1.3 |
+| agatrickle | flow | once | 214 |
+| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 153, 154, 146 |
+| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 114, 131, 113 |
+| integrator | integrator_alone | tt, slow, fast | 7.0, 6.9, 5.7 |
+| comparator | comparator_alone | slow at −20 and 85 °C | 66, 67 |
 
-The fit bench alone took 73 CPU s at tt (`signoff sim signoff/agatrickle.toml fit --corner tt`), less than a fifth of the transistor run beside it. The longest chain is the modulator's configuration. Its row runs took 1339 s of wall time, bounded by the four tb runs (1048 to 1131 s of wall time each), and its planted faults then took 264 s. The comparator's configuration runs at the lower priority and used 206 s of CPU over 640 s of wall time. The whole run needs 10249 s of CPU, which is 1281 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion. Against the clean-clone run of 14af417 (1456 s, 10553 s of CPU) this run adds the model's rows, the decimator and its flow and the model fault, while the agreement row reads the tb runs themselves, so no transistor run is repeated.
+The fault second_comb_delay reruns the logic bench, about a second. The fit bench alone took 73 CPU s at tt (`signoff sim signoff/agatrickle.toml fit --corner tt`), less than a fifth of the transistor run beside it. The longest chain is the modulator's configuration. Its row runs took 1302 s of wall time, bounded by the four tb runs (976 to 1045 s of wall time each) with the other runs sharing the cores, and its planted faults then took 291 s. The comparator's configuration runs at the lower priority and used 186 s of CPU over 595 s of wall time. The whole run needs about 10000 s of CPU, which is about 1250 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion. Against the clean-clone run of 14af417 (1456 s, 10553 s of CPU) this run adds the model's rows, the decimator and its flow and the model fault, while the agreement row reads the tb runs themselves, so no transistor run is repeated.
 
 ## Known limits
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The row of each drawn cell's own configuration is met on its extraction, on a bench that holds that cell alone.
 
-Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.241 (tt), 0.159 (slow) and 0.366 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.3 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.7 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The whole `.ci/run` took 1638 s in one clean-clone run and 1803 s in another, against 30 minutes. The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
+Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.241 (tt), 0.159 (slow) and 0.366 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.3 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.7 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The whole `.ci/run` took 1621 s and 1638 s in two clean-clone runs and 1803 s in a third, against 30 minutes. The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
