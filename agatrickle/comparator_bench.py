@@ -18,6 +18,8 @@ DECISION_TIME = FIRST_EVALUATION + 3e-9
 INPUT_STEP = FIRST_EVALUATION + 5.5e-9  # after the first reset has begun
 KICKBACK_AFTER = FIRST_EVALUATION + 7e-9  # 2 ns into the reset that follows the first evaluation
 RESOLVE_STOP = SECOND_EVALUATION + 3e-9
+READ_LEVEL = 0.9  # of vdd on a read inverter's output: the latch has regenerated
+SETTLE = 0.5e-9  # then the read inverter, the set or reset inverter and the SR latch's NANDs
 SOURCE = 50  # ohm, in front of each 10 pF input capacitor
 FLOATING = 1e8  # ohm, the kickback run's source, so the 10 pF keep their operating-point charge
 TRIMS = ("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0")
@@ -128,7 +130,7 @@ cinp inp 0 10p
 cinn inn 0 10p
 
 {loads}.include {start}
-.save v(phi2) v(qp) v(qn) v(inp) v(inn) v(xdut.tail)
+.save v(phi2) v(qp) v(qn) v(inp) v(inn) v(xdut.tail) v(xdut.readp) v(xdut.readn)
 .end
 """
 
@@ -198,14 +200,26 @@ class ComparatorBench:
         self.spice.command(f"source {deck}")
         self.runs = 0
 
-    def _run(self, stop, differential, precondition, code, source=SOURCE):
+    def _run(self, stop, differential, precondition, code, source=SOURCE, early=False):
+        """One transient to stop. With early, it ends SETTLE after either read inverter of the
+        latch has switched, since nothing changes after that but the time step."""
         self.spice.command(f"alter @vinp[pwl] = [ {input_wave(self.common + precondition / 2, self.common + differential / 2)} ]")
         self.spice.command(f"alter @vinn[pwl] = [ {input_wave(self.common - precondition / 2, self.common - differential / 2)} ]")
         for name in ("rinp", "rinn"):
             self.spice.command(f"alter {name} resistance = {source:.6g}")
         for name, bit in zip(TRIMS, search.trim_bits(code)):
             self.spice.command(f"alter {name} dc = {bit * self.vdd:.6g}")
+        if early:
+            for node in ("readp", "readn"):
+                self.spice.command(f"stop when v(xdut.{node}) > {READ_LEVEL * self.vdd:.6g}")
         printed = self.spice.command(f"tran 5p {stop:.4g} 0 20p")
+        if early:
+            self.spice.command("delete all")
+            switched = self.spice.vector("time")[-1]
+            if switched < stop * (1 - 1e-6):  # stopped by a read inverter
+                self.spice.command(f"stop when time > {switched + SETTLE:.6g}")
+                printed += self.spice.command("resume")
+                self.spice.command("delete all")
         self.runs += 1
         if fell_back(printed):
             raise SimulationError("the operating point fell back to a transient one, so the precharge is not settled")
@@ -221,8 +235,11 @@ class ComparatorBench:
         return search.threshold(lambda differential: self.decide(differential, code), -span, span, steps)
 
     def decide(self, differential, code=0):
-        """True when qp is high after the first evaluation with this differential input."""
-        traces = self._run(DECISION_TIME, differential, differential, code)
+        """True when qp is high after the first evaluation with this differential input.
+
+        The run ends SETTLE after the latch has switched, or at DECISION_TIME if it has not.
+        """
+        traces = self._run(DECISION_TIME, differential, differential, code, early=True)
         final = traces["qp"][-1] - traces["qn"][-1]
         if abs(final) < self.vdd / 2:
             raise SimulationError(f"the latch is unresolved at {differential * 1e3:.4f} mV, code {code}")

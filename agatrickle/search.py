@@ -44,6 +44,39 @@ def threshold(decide, low, high, steps):
     return (low + high) / 2
 
 
+def threshold_from_zero(decide, near, steps):
+    """Threshold within near of zero, searched on the side that the decision at zero names.
+
+    The output low at zero puts the threshold between 0 and near, and high between -near and 0.
+    Bisection of -near to near with steps + 1 halvings would probe zero first and then halve
+    that side, so this gives its answer with one run fewer at each end when decide(0) is
+    already known to the caller.
+    """
+    near = _finite(near, "near end")
+    if not near > 0:
+        raise SearchError(f"near end {near:g} must be above zero")
+    if _decision(decide(0.0), 0.0):
+        return threshold(decide, -near, 0.0, steps)
+    return threshold(decide, 0.0, near, steps)
+
+
+class Decisions:
+    """decide(differential, code) of one comparator sample, each run once and then recalled.
+
+    A sample's run is deterministic, so the trim searches can share the decisions they repeat.
+    """
+
+    def __init__(self, decide):
+        self.decide = decide
+        self.known = {}
+
+    def __call__(self, differential, code=0):
+        key = (_finite(differential, "differential input"), code)
+        if key not in self.known:
+            self.known[key] = _decision(self.decide(differential, code), differential)
+        return self.known[key]
+
+
 # TRIM CODE
 def trim_bits(code):
     """(trim4, trim3, trim2, trim1, trim0) of a signed code. A negative code sets trim4."""

@@ -15,18 +15,20 @@ POLARITY = 1  # a positive code loads dp and raises the threshold
 
 def main():
     bench = ComparatorBench()
+    decide = search.Decisions(bench.decide)
 
     def trimmed(code):
+        # The code search has run this code at zero input, or the untrimmed search has for code 0.
         try:
-            return bench.threshold(code, NEAR, NEAR_STEPS)
+            return search.threshold_from_zero(lambda differential: decide(differential, code), NEAR, NEAR_STEPS - 1)
         except search.SearchError:
-            return bench.threshold(code, RANGE, STEPS)
+            return search.threshold(lambda differential: decide(differential, code), -RANGE, RANGE, STEPS)
 
     # UNTRIMMED
-    before = bench.threshold(0, RANGE, STEPS)
+    before = search.threshold(lambda differential: decide(differential, 0), -RANGE, RANGE, STEPS)
 
     # CODE SEARCH
-    code = search.trim_code(lambda candidate: bench.decide(0.0, candidate), before, POLARITY)
+    code = search.trim_code(lambda candidate: decide(0.0, candidate), before, POLARITY)
     candidates = {code}
     if code:
         candidates.add(code - (1 if code > 0 else -1))

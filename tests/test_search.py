@@ -195,3 +195,62 @@ def test_shared_library_missing_vector(spice):
 def test_shared_library_bad_command(spice):
     with pytest.raises(SimulationError):
         spice.command("source /nonexistent/deck.sp")
+
+
+# THRESHOLD FROM ZERO
+@pytest.mark.parametrize("offset", [1.234e-3, -1.234e-3, 3.9e-3, -0.02e-3])
+def test_threshold_from_zero_matches_the_full_bisection(offset):
+    near, steps = 4e-3, 7
+    found = search.threshold_from_zero(comparator(offset), near, steps)
+    assert found == search.threshold(comparator(offset), -near, near, steps + 1)
+    assert abs(found - offset) <= 2 * near / 2 ** (steps + 1)
+
+
+def test_threshold_from_zero_searches_one_side():
+    calls = []
+
+    def decide(differential):
+        calls.append(differential)
+        return differential > -1.5e-3
+
+    search.threshold_from_zero(decide, 4e-3, 7)
+    assert calls[:3] == [0.0, -4e-3, 0.0]
+    assert all(-4e-3 <= differential <= 0 for differential in calls)
+    assert len(calls) == 10
+
+
+@pytest.mark.parametrize("offset", [4.5e-3, -4.5e-3])
+def test_threshold_from_zero_beyond_near(offset):
+    with pytest.raises(search.SearchError):
+        search.threshold_from_zero(comparator(offset), 4e-3, 7)
+
+
+@pytest.mark.parametrize("near", [0.0, -4e-3, math.nan, None])
+def test_threshold_from_zero_garbled_near(near):
+    with pytest.raises(search.SearchError):
+        search.threshold_from_zero(comparator(1e-3), near, 7)
+
+
+# DECISIONS OF ONE SAMPLE
+def test_decisions_run_each_once():
+    calls = []
+
+    def decide(differential, code):
+        calls.append((differential, code))
+        return differential > 1e-3 - code * LSB
+
+    decisions = search.Decisions(decide)
+    assert [decisions(0.0, 0), decisions(2e-3, 0), decisions(0.0, 0), decisions(-0.0, 0), decisions(0.0, 1)] == \
+        [False, True, False, False, True]
+    assert calls == [(0.0, 0), (2e-3, 0), (0.0, 1)]
+
+
+@pytest.mark.parametrize("answer", [None, 1, "yes"])
+def test_decisions_garbled(answer):
+    with pytest.raises(search.SearchError, match="not True or False"):
+        search.Decisions(lambda differential, code: answer)(0.0, 0)
+
+
+def test_decisions_garbled_input():
+    with pytest.raises(search.SearchError, match="not a finite number"):
+        search.Decisions(lambda differential, code: True)(math.nan, 0)
