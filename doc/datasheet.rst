@@ -87,7 +87,7 @@ Performance
 
 The figures of the table come from one run of ``signoff run
 signoff/agatrickle.toml`` that ``make test`` made on a clean clone of commit
-0b4d9e9, with fixed seeds. The integrator and the comparator are simulated
+3b44f3b, with fixed seeds. The integrator and the comparator are simulated
 from their extracted layouts, and the sampler and the clock generator from
 their schematics. The model figures come from the real-number model with the
 loop parameters that the fit bench measures on the extracted core at the same
@@ -106,9 +106,9 @@ wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
      - Source
    * - Peak SNDR in 300 kHz (sndr)
      - ≥ 56 dB
-     - 59.03 dB at −0.5 dBFS
-     - 57.58 dB at −3.5 dBFS
-     - 61.18 dB at −1 dBFS
+     - 60.22 dB at −1 dBFS
+     - 58.16 dB at −2.5 dBFS
+     - 60.71 dB at −0.5 dBFS
      - model
    * - Ones density at +0.4 V, 256 cycles (tb)
      - 0.72 to 0.78
@@ -154,14 +154,14 @@ wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
      - extracted
    * - Loop DC gain a_in/(1 − β) (sndr)
      - ≥ 0.6 (budget)
-     - 0.241
-     - 0.159
-     - 0.366
+     - 0.243
+     - 0.161
+     - 0.367
      - extracted, fit
    * - Dead zone about zero input (sndr)
      -
-     - ±4.30 mV
-     - ±3.66 mV
+     - ±4.23 mV
+     - ±3.32 mV
      - ±5.12 mV
      - model
    * - Comparator noise a decision (sndr)
@@ -255,12 +255,12 @@ The following figures are not met. They stay listed in ``signoff/pending``,
 which every CI run prints, each with its best figure, and the design failures
 note under doc/ describes what was tried.
 
-- The loop's DC gain a_in/(1 − β) is 0.241 (tt), 0.159 (slow) and 0.366
+- The loop's DC gain a_in/(1 − β) is 0.243 (tt), 0.161 (slow) and 0.367
   (fast) against a budget of 0.6, because the equalisers clear the junction
   x and the resistor taps every hold (dc_gain).
 - The production trim leaves up to about ±5 mV at the modulator input, half a
   trim step divided by the DC gain (trim_residual).
-- The stretch row of 59 dB peak SNDR is missed at slow (57.58 dB) and met at
+- The stretch row of 59 dB peak SNDR is missed at slow (58.16 dB) and met at
   tt and fast (peak_sndr_stretch).
 - a_in at slow (0.00152) is below the low end of its budget, 0.0021
   (alpha_low).

@@ -334,7 +334,10 @@ name the run that made them and say model, schematic or extracted.
      - The agreement row reads tb.count_difference. The tb bench starts the
        loop fit beside its transistor run and then runs the model over the
        same 256 cycles at the same input, so no transistor run is repeated.
-       Budgets are kept in CPU seconds of one run (make times).
+       Budgets are kept in CPU seconds of one run (make times). The
+       clean-clone CI of 3b44f3b took 1328 s with 8320 s of CPU, after the
+       comparator decisions and the loop fit were cut (Design failures,
+       Continuous integration).
      - model_agreement; the README's run-time table.
    * - M5
      - α at slow is below its budget and makes slow the worst corner for
@@ -378,9 +381,14 @@ name the run that made them and say model, schematic or extracted.
        nine fits run in CI.
      - serious
      - The fit deck (benches/fit.sp) keeps four forced-bit runs, six
-       measured cycles and reltol 1e-4. It took 73 CPU s at tt against
-       253 s for the step bench, with a_in within 0.05 % and 1 − β within
-       0.2 % of the step fit. The tb deck's transistor run took 767 CPU s at
+       measured cycles and reltol 1e-4, with a_in within 0.05 % and 1 − β
+       within 0.2 % (tt) and 0.5 % (slow) of the step fit. A later reading
+       found it at 142 CPU s at tt on the extracted integrator, not the 73 s
+       first recorded, so it now takes the tb deck's charge tolerance of
+       1e-13 C: 73 to 78 CPU s at tt, slow and fast (ngspice alone on the
+       netlists of the clean-clone CI of d08f805), with 1 − β within 0.8 %
+       (tt) and 2.0 % (slow) of the step fit (Design failures, Continuous
+       integration). The tb deck's transistor run took 767 CPU s at
        tt, run alone with ngspice on the netlists of the clean-clone CI of
        0b4d9e9. tb starts it
        beside its transistor run. Sharing one fit between benches is not

@@ -518,3 +518,57 @@ The clean-clone CI took far longer than 22 minutes
    whole tb bench (this run, the fit beside it and the model after it)
    takes about 1100 CPU s.
 
+The clean-clone CI met 30 minutes in only some runs
+   The runs of 0b4d9e9, 37dbe98 and d08f805 took 1638, 1803 and 1621 s.
+   Their folders show how the cores were shared: signoff starts the rows'
+   runs in the order of the rows, eight at a time, so the three sndr runs,
+   the four tb runs and power start together, and startup, hold, resolve,
+   the 40 trim samples, logic and the flow queue on the cores that the tb
+   runs leave. In the run of d08f805 the tb runs ended at 976 to 1045 s,
+   the last trim sample at 1143 s and the flow, last in the queue, at
+   1300 s; the planted faults then ran one after another for 291 s. So the
+   rows ended when the work beside the tb runs ended, not with the tb runs.
+   Two costs stood out there: the trim bench (2601 CPU s) and the loop fit,
+   which runs ten times (tb at four runs, sndr and the model fault at three
+   corners each) and took 142 s alone at tt on the extracted integrator,
+   not the 73 s recorded before.
+
+   - Each comparator decision now ends 0.5 ns after a read inverter of the
+     latch passes 90 % of vdd (ngspice's stop when, then resume), or at the
+     old 3.5 ns if none does; a sample's decisions are kept, so that the
+     trimmed-threshold searches take the zero-input decisions from the code
+     search and halve only the side that decision names, which is the path
+     the full bisection took. On samples 1 to 4 (slow, 27 °C, extracted
+     comparator) every figure is the same as in CI, with 34 runs a sample
+     against 38; side by side on samples 1 and 2 the old bench took 55 to
+     60 CPU s a sample and the new one 41 to 42 s. The resolve bench at slow
+     and −20 °C reads the same thresholds, resolve time and kickback
+     (``signoff sim signoff/agatrickle.toml trim --corner slow --at temp=27
+     --samples 4``, ``resolve --corner slow --at temp=-20``).
+   - The fit deck takes the tb deck's charge tolerance, 1e-13 C. Run alone
+     with ngspice on the netlists of the CI of d08f805 it took 73 to 78 CPU s
+     against about 142 s. Against the step bench (reltol 1e-5, twelve
+     cycles, run at tt and slow) a_in moved by 0.01 % and 0.05 %, 1 − β by
+     0.8 % and 2.0 % (0.2 % and 0.5 % at the default tolerance) and c by
+     0.17 and 0.33 µV, within two standard errors. At slow the sndr bench
+     then read 58.16 dB against 57.58 dB and a dead zone of ±3.32 mV against
+     ±3.66 mV, since c moved from 0.35 to 0.76 µV within its error of
+     0.4 µV (``signoff sim signoff/agatrickle.toml sndr --corner slow``).
+   - A 0.2 ns maximum step in the tb deck was tried again at slow, fast and
+     −0.6 V at tt (ngspice alone on the CI netlists of d08f805): 705 to
+     752 CPU s, the same counts, but at slow two pairs of neighbouring
+     decisions (cycles 110 and 111, 185 and 186) traded places. It was not
+     taken, because it moves decisions and saves about 9 %.
+
+   The clean-clone run of 3b44f3b, which holds the first two changes, took
+   1328 s with 8320 s of CPU, against 1621 s and 9935 s for d08f805. The 40
+   trim samples took 1719 CPU s against 2601 s, with every sample's figures
+   the same, the three sndr runs 136 to 143 s against 190 to 199 s, and the
+   planted faults 184 s of wall time against 291 s. The two resolve runs,
+   whose threshold searches end early too, read 111 and 112 CPU s against
+   106 and 97 s; run alone at −20 °C the new bench took 84 s, and where
+   their time went under load was not read. The tb runs ended at 915
+   to 979 s, and the flow, last in the queue, ended the rows at 1116 s. Every
+   row passed, and peak SNDR now reads 60.22, 58.16 and 60.71 dB (tt, slow,
+   fast), from the refitted loop parameters. Mended, and ci_time left
+   signoff/pending.

@@ -15,12 +15,12 @@ Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim. The integr
 
 ## Results
 
-The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 0b4d9e9, with fixed seeds. The model rows run the real-number model with the loop parameters that the fit bench measured on the extracted core in the same run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
+The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 3b44f3b, with fixed seeds. The model rows run the real-number model with the loop parameters that the fit bench measured on the extracted core in the same run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| peak_sndr, model, 300 kHz | ≥ 56 dB | 59.03 dB at −0.5 dBFS | 57.58 dB at −3.5 dBFS | 61.18 dB at −1 dBFS | sndr |
-| peak_sndr_stretch, model (stretch) | ≥ 59 dB | 59.03 dB | 57.58 dB, missed | 61.18 dB | sndr |
+| peak_sndr, model, 300 kHz | ≥ 56 dB | 60.22 dB at −1 dBFS | 58.16 dB at −2.5 dBFS | 60.71 dB at −0.5 dBFS | sndr |
+| peak_sndr_stretch, model (stretch) | ≥ 59 dB | 60.22 dB | 58.16 dB, missed | 60.71 dB | sndr |
 | model_agreement, model count less the transistors', +0.4 V | within ±4 | +1 (192 against 191) | 0 (191) | +1 (192 against 191) | tb |
 | ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.746 (191) | 0.746 (191) | tb |
 | ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.129 (33) | | | tb |
@@ -37,9 +37,9 @@ More figures of the same runs:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| loop DC gain a_in/(1 − β), extracted fit | 0.241 | 0.159 | 0.366 | sndr |
-| dead zone about zero input, model | ±4.30 mV | ±3.66 mV | ±5.12 mV | sndr |
-| a_in and a_fb, fit bench on the extracted core | 0.002582 and 0.002589 | 0.001521 and 0.001538 | 0.004665 and 0.004677 | sndr |
+| loop DC gain a_in/(1 − β), extracted fit | 0.243 | 0.161 | 0.367 | sndr |
+| dead zone about zero input, model | ±4.23 mV | ±3.32 mV | ±5.12 mV | sndr |
+| a_in and a_fb, fit bench on the extracted core | 0.002583 and 0.002591 | 0.001521 and 0.001537 | 0.004667 and 0.004680 | sndr |
 | comparator noise a decision, estimate from .noise on the schematic | 464 µV | 350 µV | 609 µV | sndr |
 | model count at −0.6 V, tt | 34 against 33 | | | tb |
 | supply and reference power | 224.1 and 20.9 µW | | | power |
@@ -51,7 +51,7 @@ More figures of the same runs:
 
 At 27 °C the codes ±15 reach +21.85 and −21.98 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`, with the bench that starts from the precharge operating point), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch (5.75 mV, `make mc-loop` on the integrator as now drawn), 20.6 mV.
 
-Each drawn cell's own row is judged on a bench that holds that cell alone. The integrator_alone deck drives the C_SH tops from 10 pF through 10 Ω with the alternating feedback step of the idle loop, and takes phi1, phi1b and eq from bench inverter chains after one 50 Ω clock source. The comparator_alone script runs the resolve search with phi2 from three bench inverters and qp and qn loaded with the clock generator's inputs. The table gives their figures on the extracted cells, from `signoff run signoff/integrator.toml` and `signoff run signoff/comparator.toml` in the clean-clone CI of 0b4d9e9, beside those of the benches that drive each extracted cell through the sampler and the clock generator.
+Each drawn cell's own row is judged on a bench that holds that cell alone. The integrator_alone deck drives the C_SH tops from 10 pF through 10 Ω with the alternating feedback step of the idle loop, and takes phi1, phi1b and eq from bench inverter chains after one 50 Ω clock source. The comparator_alone script runs the resolve search with phi2 from three bench inverters and qp and qn loaded with the clock generator's inputs. The table gives their figures on the extracted cells, from `signoff run signoff/integrator.toml` and `signoff run signoff/comparator.toml` in the clean-clone CI of 3b44f3b (the same as in that of 0b4d9e9), beside those of the benches that drive each extracted cell through the sampler and the clock generator.
 
 | Row | Bench | tt | slow | fast |
 |---|---|---|---|---|
@@ -72,37 +72,37 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit d08f805 on eight cores, which took 1621 s in all (27.0 minutes, against 30) with 9935 s of CPU, and whose rows read exactly as in the run of 0b4d9e9 above. Two earlier clean-clone runs, of 0b4d9e9 and of 37dbe98, which differ from it only in documents, signoff/pending and the two trim testbenches, which the sign-off runs do not simulate, took 1638 s (10249 s of CPU) and 1803 s (11232 s), so the 30 minutes are met only in some runs (signoff/pending, ci_time).
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 3b44f3b on eight cores, which took 1328 s in all (22.1 minutes, against 30) with 8320 s of CPU. Three earlier clean-clone runs, of 0b4d9e9, 37dbe98 and d08f805, took 1638 s (10249 s of CPU), 1803 s (11232 s) and 1621 s (9935 s), so the 30 minutes were met only in some runs. Two changes cut the CPU since (Design failures, Continuous integration): each comparator decision ends once the latch has switched and a trim sample's searches share the decisions they repeat, with all 40 samples' figures unchanged, and the loop fit takes the tb deck's charge tolerance.
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
-| agatrickle | 9654 | 1595 |
-| integrator | 68 | 50 |
-| comparator | 186 | 595 |
+| agatrickle | 8075 | 1304 |
+| integrator | 64 | 38 |
+| comparator | 181 | 597 |
 
 | Configuration | Bench | Runs | CPU seconds a run |
 |---|---|---|---|
-| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 1092, 1078, 1033, 1028 |
-| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 196, 190, 199 |
-| agatrickle | hold | tt, slow, fast | 166, 142, 132 |
-| agatrickle | power | tt | 342 |
-| agatrickle | startup | tt, slow, fast | 49, 79, 49 |
-| agatrickle | resolve | slow at −20 and 85 °C | 106, 97 |
-| agatrickle | trim | 40 samples at slow, 27 °C | 54 to 93, 2601 in all |
+| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 985, 1002, 925, 957 |
+| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 141, 143, 136 |
+| agatrickle | hold | tt, slow, fast | 152, 165, 145 |
+| agatrickle | power | tt | 380 |
+| agatrickle | startup | tt, slow, fast | 59, 81, 69 |
+| agatrickle | resolve | slow at −20 and 85 °C | 111, 112 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 37 to 53, 1719 in all |
 | agatrickle | logic | once | 1.3 |
-| agatrickle | flow | once | 214 |
-| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 153, 154, 146 |
-| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 114, 131, 113 |
-| integrator | integrator_alone | tt, slow, fast | 7.0, 6.9, 5.7 |
-| comparator | comparator_alone | slow at −20 and 85 °C | 66, 67 |
+| agatrickle | flow | once | 199 |
+| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 89, 86, 79 |
+| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 93, 116, 84 |
+| integrator | integrator_alone | tt, slow, fast | 6.9, 5.0, 7.0 |
+| comparator | comparator_alone | slow at −20 and 85 °C | 65, 62 |
 
-The fault second_comb_delay reruns the logic bench, about a second. The fit bench alone took 73 CPU s at tt (`signoff sim signoff/agatrickle.toml fit --corner tt`), less than a fifth of the transistor run beside it. The longest chain is the modulator's configuration. Its row runs took 1302 s of wall time, bounded by the four tb runs (976 to 1045 s of wall time each) with the other runs sharing the cores, and its planted faults then took 291 s. The comparator's configuration runs at the lower priority and used 186 s of CPU over 595 s of wall time. The whole run needs about 10000 s of CPU, which is about 1250 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion. Against the clean-clone run of 14af417 (1456 s, 10553 s of CPU) this run adds the model's rows, the decimator and its flow and the model fault, while the agreement row reads the tb runs themselves, so no transistor run is repeated.
+The fault second_comb_delay reruns the logic bench, about a second. The fit deck, run alone with ngspice on the netlists of the clean-clone CI of d08f805, took 73 to 78 CPU s at tt, slow and fast, about a tenth of the transistor run beside it (767 CPU s at tt). The modulator's configuration is the longest chain. signoff starts its row runs eight at a time in the order of the rows: the three sndr runs, the four tb runs and power first, then startup, hold, resolve, the trim samples, logic and the flow on the cores that the tb runs leave. The tb runs took 915 to 979 s of wall time, and the flow, last in that queue, ended the row runs at 1116 s. The planted faults then took 184 s, one after another. The comparator's configuration runs at the lower priority and used 181 s of CPU over 597 s of wall time. The whole run needs about 8300 s of CPU, about 1040 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion.
 
 ## Known limits
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The row of each drawn cell's own configuration is met on its extraction, on a bench that holds that cell alone.
 
-Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.241 (tt), 0.159 (slow) and 0.366 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.3 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.7 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The whole `.ci/run` took 1621 s and 1638 s in two clean-clone runs and 1803 s in a third, against 30 minutes. The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
+Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.243 (tt), 0.161 (slow) and 0.367 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.2 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.3 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
