@@ -5,7 +5,7 @@ Agatrickle loop fit with forced decisions
 * six cycles each, at the default reltol. The charge tolerance is the tb deck's, ten times
 * the default, which takes 1.9 times less CPU. Against the full step bench (reltol 1e-5, twelve
 * cycles) on the extracted integrator it moved a_in by 0.01 % (tt) and 0.05 % (slow), and
-* 1 - beta by 0.8 % and 2.0 %, where the default tolerance moved it by 0.2 % and 0.5 %; c moved
+* 1 - beta by 0.8 % and 2.0 %, where the default tolerance moved it by 0.2 % and 0.5 %. c moved
 * by 0.17 and 0.33 uV, within two standard errors (Design failures, Continuous integration).
 .option chgtol=1e-13
 .control

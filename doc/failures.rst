@@ -526,16 +526,16 @@ The clean-clone CI met 30 minutes in only some runs
    the 40 trim samples, logic and the flow queue on the cores that the tb
    runs leave. In the run of d08f805 the tb runs ended at 976 to 1045 s,
    the last trim sample at 1143 s and the flow, last in the queue, at
-   1300 s; the planted faults then ran one after another for 291 s. So the
-   rows ended when the work beside the tb runs ended, not with the tb runs.
-   Two costs stood out there: the trim bench (2601 CPU s) and the loop fit,
+   1300 s. The planted faults then ran one after another for 291 s. The
+   rows therefore ended when the work beside the tb runs ended, not with the
+   tb runs. Two costs stood out there, the trim bench (2601 CPU s) and the loop fit,
    which runs ten times (tb at four runs, sndr and the model fault at three
    corners each) and took 142 s alone at tt on the extracted integrator,
    not the 73 s recorded before.
 
    - Each comparator decision now ends 0.5 ns after a read inverter of the
      latch passes 90 % of vdd (ngspice's stop when, then resume), or at the
-     old 3.5 ns if none does; a sample's decisions are kept, so that the
+     old 3.5 ns if none does. A sample's decisions are kept, so that the
      trimmed-threshold searches take the zero-input decisions from the code
      search and halve only the side that decision names, which is the path
      the full bisection took. On samples 1 to 4 (slow, 27 °C, extracted
@@ -556,7 +556,7 @@ The clean-clone CI met 30 minutes in only some runs
      0.4 µV (``signoff sim signoff/agatrickle.toml sndr --corner slow``).
    - A 0.2 ns maximum step in the tb deck was tried again at slow, fast and
      −0.6 V at tt (ngspice alone on the CI netlists of d08f805): 705 to
-     752 CPU s, the same counts, but at slow two pairs of neighbouring
+     752 CPU s with the same counts, but at slow two pairs of neighbouring
      decisions (cycles 110 and 111, 185 and 186) traded places. It was not
      taken, because it moves decisions and saves about 9 %.
 
