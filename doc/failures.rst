@@ -572,3 +572,18 @@ The clean-clone CI met 30 minutes in only some runs
    row passed, and peak SNDR now reads 60.22, 58.16 and 60.71 dB (tt, slow,
    fast), from the refitted loop parameters. Mended, and ci_time left
    signoff/pending.
+
+   A second run of the same code (442ce8e, documents only changed) took
+   1500 s with 9240 s of CPU. Its tb runs took 1045 to 1066 s, the flow
+   ended the rows at 1233 s and the faults took 231 s, so runs of the same
+   code differ by about 13 % on this machine. The faults run at most two
+   corners of a fault at a time, so the hold runs of resistor_after_switch
+   set their 231 s. The hold deck's preset and the startup deck therefore
+   take the tb deck's charge tolerance too. Run alone, hold took 63 to 69
+   CPU s at tt, slow and fast against 93 and 102 s for the old deck at tt
+   and slow, and drift_pct moved from 0.456, 0.256 and 0.540 % to 0.465,
+   0.223 and 0.573 %. startup kept one boot cycle and v1 at release within
+   0.01 mV. The planted resistor_after_switch still reads 7.33 % at slow
+   (``signoff sim signoff/agatrickle.toml hold --corner C``, ``startup
+   --corner C``, ``signoff run signoff/agatrickle.toml --only faults``,
+   stopped once the faults had run).
