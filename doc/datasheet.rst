@@ -128,11 +128,11 @@ wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
      - 0
      - +1
      - model and extracted
-   * - Hold drift at zero input (hold)
+   * - Hold drift at zero input (hold, clean-clone CI of d8e2750)
      - ≤ 5 %
      - 0.46 %
-     - 0.26 %
-     - 0.54 %
+     - 0.22 %
+     - 0.57 %
      - extracted
    * - Comparator resolve time, 1 mV, 1.08 V (resolve)
      - ≤ 2.0 ns

@@ -587,3 +587,6 @@ The clean-clone CI met 30 minutes in only some runs
    (``signoff sim signoff/agatrickle.toml hold --corner C``, ``startup
    --corner C``, ``signoff run signoff/agatrickle.toml --only faults``,
    stopped once the faults had run).
+   The clean-clone run of d8e2750 took 1402 s with 8817 s of CPU, every
+   row passed and every planted fault was caught, with hold_drift at
+   0.465, 0.223 and 0.573 % and the faults done in 186 s.

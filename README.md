@@ -24,7 +24,7 @@ The integrator and the comparator are simulated from their extracted layouts, an
 | model_agreement, model count less the transistors', +0.4 V | within ±4 | +1 (192 against 191) | 0 (191) | +1 (192 against 191) | tb |
 | ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.746 (191) | 0.746 (191) | tb |
 | ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.129 (33) | | | tb |
-| hold_drift, zero input | ≤ 5 % | 0.46 % | 0.26 % | 0.54 % | hold |
+| hold_drift, zero input (clean-clone CI of d8e2750, preset at the tb deck's charge tolerance) | ≤ 5 % | 0.46 % | 0.22 % | 0.57 % | hold |
 | resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.39 ns (−20 °C), 1.29 ns (85 °C) | | resolve |
 | trimmed_offset, 40 samples, 27 °C | ≥ 38 of 40 within ±1.5 mV | | 40 of 40 | | trim |
 | trimmed_offset_stretch, within ±1.0 mV | ≥ 38 of 40 | | 40 of 40 | | trim |
@@ -72,7 +72,7 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 3b44f3b on eight cores, which took 1328 s in all (22.1 minutes, against 30) with 8320 s of CPU. Three earlier clean-clone runs, of 0b4d9e9, 37dbe98 and d08f805, took 1638 s (10249 s of CPU), 1803 s (11232 s) and 1621 s (9935 s), so the 30 minutes were met only in some runs. Two changes cut the CPU since (Design failures, Continuous integration): each comparator decision ends once the latch has switched and a trim sample's searches share the decisions they repeat, with all 40 samples' figures unchanged, and the loop fit takes the tb deck's charge tolerance.
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 3b44f3b on eight cores, which took 1328 s in all (22.1 minutes, against 30) with 8320 s of CPU. Three earlier clean-clone runs, of 0b4d9e9, 37dbe98 and d08f805, took 1638 s (10249 s of CPU), 1803 s (11232 s) and 1621 s (9935 s), so the 30 minutes were met only in some runs. A second run of 442ce8e (documents only changed) took 1500 s with 9240 s of CPU, and the run of d8e2750, whose hold preset and startup deck take the tb deck's charge tolerance, took 1402 s with 8817 s of CPU (hold 78 to 91 CPU s a run, startup 33 to 36 s, the planted faults 186 s of wall time). Two changes cut the CPU since (Design failures, Continuous integration): each comparator decision ends once the latch has switched and a trim sample's searches share the decisions they repeat, with all 40 samples' figures unchanged, and the loop fit takes the tb deck's charge tolerance.
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
