@@ -72,31 +72,31 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 3b44f3b on eight cores, which took 1328 s in all (22.1 minutes, against 30) with 8320 s of CPU. Three earlier clean-clone runs, of 0b4d9e9, 37dbe98 and d08f805, took 1638 s (10249 s of CPU), 1803 s (11232 s) and 1621 s (9935 s), so the 30 minutes were met only in some runs. A second run of 442ce8e (documents only changed) took 1500 s with 9240 s of CPU, and the run of d8e2750, whose hold preset and startup deck take the tb deck's charge tolerance, took 1402 s with 8817 s of CPU (hold 78 to 91 CPU s a run, startup 33 to 36 s, the planted faults 186 s of wall time). Two changes cut the CPU since (Design failures, Continuous integration): each comparator decision ends once the latch has switched and a trim sample's searches share the decisions they repeat, with all 40 samples' figures unchanged, and the loop fit takes the tb deck's charge tolerance.
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit d8e2750 on eight cores, which took 1402 s in all (23.4 minutes, against 30) with 8817 s of CPU. Earlier clean-clone runs took 1638 s (0b4d9e9, 10249 s of CPU), 1803 s (37dbe98, 11232 s) and 1621 s (d08f805, 9935 s), so the 30 minutes were met only in some runs. Three changes cut the CPU since (Design failures, Continuous integration). Each comparator decision ends once the latch has switched, and a trim sample's searches share the decisions they repeat, with all 40 samples' figures unchanged. The loop fit takes the tb deck's charge tolerance, and so do the hold deck's preset and the startup deck. The run of 3b44f3b, before the hold and startup change, took 1328 s with 8320 s of CPU, and a second run of the same code (442ce8e, documents only changed) took 1500 s with 9240 s. The same trim bench took 1719 CPU s in the first of those and 2230 s in the run below, so a bench's CPU under full load varies by about a quarter between runs.
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
-| agatrickle | 8075 | 1304 |
-| integrator | 64 | 38 |
-| comparator | 181 | 597 |
+| agatrickle | 8566 | 1378 |
+| integrator | 68 | 43 |
+| comparator | 183 | 564 |
 
 | Configuration | Bench | Runs | CPU seconds a run |
 |---|---|---|---|
-| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 985, 1002, 925, 957 |
-| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 141, 143, 136 |
-| agatrickle | hold | tt, slow, fast | 152, 165, 145 |
-| agatrickle | power | tt | 380 |
-| agatrickle | startup | tt, slow, fast | 59, 81, 69 |
-| agatrickle | resolve | slow at −20 and 85 °C | 111, 112 |
-| agatrickle | trim | 40 samples at slow, 27 °C | 37 to 53, 1719 in all |
-| agatrickle | logic | once | 1.3 |
-| agatrickle | flow | once | 199 |
-| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 89, 86, 79 |
-| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 93, 116, 84 |
-| integrator | integrator_alone | tt, slow, fast | 6.9, 5.0, 7.0 |
-| comparator | comparator_alone | slow at −20 and 85 °C | 65, 62 |
+| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 1059, 1087, 1003, 1048 |
+| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 140, 137, 131 |
+| agatrickle | hold | tt, slow, fast | 86, 91, 79 |
+| agatrickle | power | tt | 365 |
+| agatrickle | startup | tt, slow, fast | 36, 36, 33 |
+| agatrickle | resolve | slow at −20 and 85 °C | 126, 119 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 42 to 72, 2230 in all |
+| agatrickle | logic | once | 1.1 |
+| agatrickle | flow | once | 220 |
+| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 107, 104, 89 |
+| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 60, 71, 59 |
+| integrator | integrator_alone | tt, slow, fast | 6.0, 7.3, 6.5 |
+| comparator | comparator_alone | slow at −20 and 85 °C | 69, 65 |
 
-The fault second_comb_delay reruns the logic bench, about a second. The fit deck, run alone with ngspice on the netlists of the clean-clone CI of d08f805, took 73 to 78 CPU s at tt, slow and fast, about a tenth of the transistor run beside it (767 CPU s at tt). The modulator's configuration is the longest chain. signoff starts its row runs eight at a time in the order of the rows: the three sndr runs, the four tb runs and power first, then startup, hold, resolve, the trim samples, logic and the flow on the cores that the tb runs leave. The tb runs took 915 to 979 s of wall time, and the flow, last in that queue, ended the row runs at 1116 s. The planted faults then took 184 s, one after another. The comparator's configuration runs at the lower priority and used 181 s of CPU over 597 s of wall time. The whole run needs about 8300 s of CPU, about 1040 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion.
+The fault second_comb_delay reruns the logic bench, about a second. The fit deck, run alone with ngspice on the netlists of the clean-clone CI of d08f805, took 73 to 78 CPU s at tt, slow and fast, about a tenth of the transistor run beside it (767 CPU s at tt). The modulator's configuration is the longest chain. signoff starts its row runs eight at a time in the order of the rows: the three sndr runs, the four tb runs and power first, then startup, hold, resolve, the trim samples, logic and the flow on the cores that the tb runs leave. The tb runs took 989 to 1065 s of wall time, and the flow, last in that queue, ended the row runs at 1189 s. The planted faults then took 186 s, each fault two corners at a time. The comparator's configuration runs at the lower priority and used 183 s of CPU over 564 s of wall time. The whole run needs about 8800 s of CPU, about 1100 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion.
 
 ## Known limits
 
