@@ -70,12 +70,19 @@ xphi2n phi2 phi2_n 0 0 sg13_lv_nmos w=3u l=0.13u
 xphi2p phi2 phi2_n vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * CLOCK GENERATOR INPUTS ON QP AND QN
-* The feedback gating inverters on both, and on qp the output flop's master latch as it runs
-* with rst_n high. Its input gate conducts while clk is low, so qp carries the master in evaluation.
-xqpin qp_n qp 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xqpip qp_n qp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xqnin qn_n qn 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xqnip qn_n qn vdd vdd sg13_lv_pmos w=1u l=0.13u
+* The feedback steering gates on both, and on qp the output flop's master latch as it runs
+* with rst_n high. phi1_req_n stays high while clk is low, so the steering gates see vdd there,
+* and the master's input gate conducts, so qp carries the master in evaluation.
+xfbpsn vdd qp fbp_n 0 sg13_lv_nmos w=2u l=0.13u
+xfbpsp vdd qn fbp_n vdd sg13_lv_pmos w=2u l=0.13u
+xfbphold fbp_n qp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xfbpp fbp fbp_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+xfbpn fbp fbp_n 0 0 sg13_lv_nmos w=3u l=0.13u
+xfbnsn vdd qn fbn_n 0 sg13_lv_nmos w=2u l=0.13u
+xfbnsp vdd qp fbn_n vdd sg13_lv_pmos w=2u l=0.13u
+xfbnhold fbn_n qn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xfbnp fbn fbn_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+xfbnn fbn fbn_n 0 0 sg13_lv_nmos w=3u l=0.13u
 xdmtn qp clkb dout_master 0 sg13_lv_nmos w=0.5u l=0.13u
 xdmtp qp clkbuf dout_master vdd sg13_lv_pmos w=0.5u l=0.13u
 xdmnn dout_master_n dout_master 0 0 sg13_lv_nmos w=0.5u l=0.13u  ; the NAND's input with rst_n high

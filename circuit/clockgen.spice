@@ -56,12 +56,15 @@ xphi2dn phi2d phi2d_n vss vss sg13_lv_nmos w=2.5u l=0.13u   ; 45 fF
 xphi2dp phi2d phi2d_n vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * PHI1 REQUEST
+* phi1_req_n drives one feedback side through its steering gate. The pull-ups are sized down
+* with that load, so that phi1 and the feedback start and end within 50 ps of where they did
+* when both sides' gates hung on this node.
 xp1na1 phi1_req_n clkbuf phi1_req_stack1 vss sg13_lv_nmos w=2u l=0.13u   ; three high
 xp1na2 phi1_req_stack1 run phi1_req_stack2 vss sg13_lv_nmos w=2u l=0.13u
 xp1na3 phi1_req_stack2 phi2d_n vss vss sg13_lv_nmos w=2u l=0.13u
-xp1np1 phi1_req_n clkbuf vdd vdd sg13_lv_pmos w=2u l=0.13u   ; ends phi1
-xp1np2 phi1_req_n run vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp1np3 phi1_req_n phi2d_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp1np1 phi1_req_n clkbuf vdd vdd sg13_lv_pmos w=1.5u l=0.13u   ; ends phi1
+xp1np2 phi1_req_n run vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xp1np3 phi1_req_n phi2d_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 xp1rn phi1_req phi1_req_n vss vss sg13_lv_nmos w=1u l=0.13u   ; fanout about 3
 xp1rp phi1_req phi1_req_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 
@@ -99,20 +102,20 @@ xphi1bn phi1b phi1_copy vss vss sg13_lv_nmos w=5u l=0.13u   ; 120 fF
 xphi1bp phi1b phi1_copy vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; fast rise, on the gap path
 
 * FEEDBACK GATING
-* fbp and fbn start from phi1_req_n, two gates ahead of phi1, so the bottom plates settle while
-* SW_IN closes. They end at the clk fall, ahead of SW_IN, and the bottoms then float until phi2.
-xqpin qp_n qp vss vss sg13_lv_nmos w=0.5u l=0.13u   ; light load on the latch
-xqpip qp_n qp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xqnin qn_n qn vss vss sg13_lv_nmos w=0.5u l=0.13u   ; light load on the latch
-xqnip qn_n qn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xfbpp1 fbp_stack qp_n vdd vdd sg13_lv_pmos w=10u l=0.13u   ; 70 fF, 12 um and 9 um of gates
-xfbpp2 fbp phi1_req_n fbp_stack vdd sg13_lv_pmos w=10u l=0.13u
-xfbpn1 fbp phi1_req_n vss vss sg13_lv_nmos w=2u l=0.13u
-xfbpn2 fbp qp_n vss vss sg13_lv_nmos w=1u l=0.13u
-xfbnp1 fbn_stack qn_n vdd vdd sg13_lv_pmos w=10u l=0.13u   ; 70 fF, 12 um and 9 um of gates
-xfbnp2 fbn phi1_req_n fbn_stack vdd sg13_lv_pmos w=10u l=0.13u
-xfbnn1 fbn phi1_req_n vss vss sg13_lv_nmos w=2u l=0.13u
-xfbnn2 fbn qn_n vss vss sg13_lv_nmos w=1u l=0.13u
+* The decision steers phi1_req_n to one side's driver through a transmission gate, so qp and qn
+* switch only small gates and phi1_req_n drives one side. qp and qn are complements once the
+* SR latch has settled, and both sit high for a moment only while phi1_req_n is high.
+* fbp and fbn end at the clk fall, ahead of SW_IN, and the bottoms then float until phi2.
+xfbpsn phi1_req_n qp fbp_n vss sg13_lv_nmos w=2u l=0.13u   ; steering gate
+xfbpsp phi1_req_n qn fbp_n vdd sg13_lv_pmos w=2u l=0.13u
+xfbphold fbp_n qp vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; holds the idle side off
+xfbpp fbp fbp_n vdd vdd sg13_lv_pmos w=6u l=0.13u   ; 70 fF, 12 um and 9 um of gates
+xfbpn fbp fbp_n vss vss sg13_lv_nmos w=3u l=0.13u   ; ends the feedback ahead of SW_IN
+xfbnsn phi1_req_n qn fbn_n vss sg13_lv_nmos w=2u l=0.13u   ; steering gate
+xfbnsp phi1_req_n qp fbn_n vdd sg13_lv_pmos w=2u l=0.13u
+xfbnhold fbn_n qn vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; holds the idle side off
+xfbnp fbn fbn_n vdd vdd sg13_lv_pmos w=6u l=0.13u   ; 70 fF, 12 um and 9 um of gates
+xfbnn fbn fbn_n vss vss sg13_lv_nmos w=3u l=0.13u   ; ends the feedback ahead of SW_IN
 
 * OUTPUT FLOP, RISING EDGE, CLEARED BY RST_N
 xdmtn qp clkb dout_master vss sg13_lv_nmos w=0.5u l=0.13u   ; master input gate
