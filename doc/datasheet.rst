@@ -87,7 +87,7 @@ Performance
 
 The figures of the table come from one run of ``signoff run
 signoff/agatrickle.toml`` that ``make test`` made on a clean clone of commit
-3b44f3b, with fixed seeds. The integrator and the comparator are simulated
+9f26cd3, with fixed seeds. The integrator and the comparator are simulated
 from their extracted layouts, and the sampler and the clock generator from
 their schematics. The model figures come from the real-number model with the
 loop parameters that the fit bench measures on the extracted core at the same
@@ -106,9 +106,9 @@ wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
      - Source
    * - Peak SNDR in 300 kHz (sndr)
      - ≥ 56 dB
-     - 60.22 dB at −1 dBFS
-     - 58.16 dB at −2.5 dBFS
-     - 60.71 dB at −0.5 dBFS
+     - 59.71 dB at −1 dBFS
+     - 57.60 dB at −0.5 dBFS
+     - 61.48 dB at −1.5 dBFS
      - model
    * - Ones density at +0.4 V, 256 cycles (tb)
      - 0.72 to 0.78
@@ -128,16 +128,16 @@ wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
      - 0
      - +1
      - model and extracted
-   * - Hold drift at zero input (hold, clean-clone CI of d8e2750)
+   * - Hold drift at zero input (hold)
      - ≤ 5 %
-     - 0.46 %
-     - 0.22 %
-     - 0.57 %
+     - 0.50 %
+     - 0.15 %
+     - 0.58 %
      - extracted
    * - Comparator resolve time, 1 mV, 1.08 V (resolve)
      - ≤ 2.0 ns
      -
-     - 1.39 ns (−20 °C), 1.29 ns (85 °C)
+     - 1.44 ns (−20 °C), 1.33 ns (85 °C)
      -
      - extracted
    * - Comparator offset after trim, 40 samples, 27 °C (trim)
@@ -146,23 +146,29 @@ wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
      - 40 of 40 within ±1.5 mV, 40 of 40 within ±1.0 mV
      -
      - extracted
-   * - Power from supply and references (power)
+   * - Power from supply and references at +0.4 V (power)
      - ≤ 250 µW
-     - 245.0 µW
+     - 243.2 µW
+     -
+     -
+     - extracted
+   * - Power from supply and references at 0 V (power)
+     - ≤ 250 µW
+     - 246.5 µW
      -
      -
      - extracted
    * - Loop DC gain a_in/(1 − β) (sndr)
      - ≥ 0.6 (budget)
-     - 0.243
-     - 0.161
-     - 0.367
+     - 0.244
+     - 0.162
+     - 0.369
      - extracted, fit
    * - Dead zone about zero input (sndr)
      -
-     - ±4.23 mV
-     - ±3.32 mV
-     - ±5.12 mV
+     - ±4.21 mV
+     - ±3.80 mV
+     - ±5.07 mV
      - model
    * - Comparator noise a decision (sndr)
      - ≤ 0.5 mV (budget)
@@ -182,6 +188,12 @@ operating point, integrated over the bandwidth that the resolve transient
 sets, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The dead zone is the widest DC input about zero over
 which the model with both noise sources off keeps the idle pattern.
+
+Power is read over 48 cycles with a 100 ps maximum step, with dout driving
+the D input of a kit flip-flop clocked on the clk fall, as the decimator
+takes it. The supply gives 222.0 µW and the references 21.1 µW at +0.4 V,
+and 224.9 and 21.6 µW at 0 V. Zero input draws more, because the idle
+pattern changes the decision every cycle.
 
 The decimator RTL passes its self-checking bench around the model (173
 words checked, no failure) and its reset test (no unknown output). The stock
@@ -232,8 +244,8 @@ comparator at slow the codes +15 and −15 move the threshold to +18.84 and
 −18.97 mV at −20 °C and to +25.87 and −26.01 mV at 85 °C (resolve bench), and
 to +21.85 and −21.98 mV at 27 °C (``signoff sim signoff/agatrickle.toml resolve
 --corner slow --at temp=27``, README). The 40 mismatch samples of the trim
-bench at slow and 27 °C read σ = 4.96 mV (−9.95 to +9.05 mV) before trim and
-σ = 0.48 mV (−0.70 to +0.89 mV) after, with codes −6 to +7.
+bench at slow and 27 °C read σ = 5.03 mV (−16.24 to +8.27 mV) before trim and
+σ = 0.44 mV (−0.95 to +0.83 mV) after, with codes −5 to +11.
 
 The production procedure applies +100 mV and then −100 mV by reversing one
 source, reads one settled sinc² word for each, takes the mean of the two
@@ -255,15 +267,16 @@ The following figures are not met. They stay listed in ``signoff/pending``,
 which every CI run prints, each with its best figure, and the design failures
 note under doc/ describes what was tried.
 
-- The loop's DC gain a_in/(1 − β) is 0.243 (tt), 0.161 (slow) and 0.367
+- The loop's DC gain a_in/(1 − β) is 0.244 (tt), 0.162 (slow) and 0.369
   (fast) against a budget of 0.6, because the equalisers clear the junction
   x and the resistor taps every hold (dc_gain).
 - The production trim leaves up to about ±5 mV at the modulator input, half a
   trim step divided by the DC gain (trim_residual).
-- The stretch row of 59 dB peak SNDR is missed at slow (58.16 dB) and met at
+- The stretch row of 59 dB peak SNDR is missed at slow (57.60 dB) and met at
   tt and fast (peak_sndr_stretch).
-- a_in at slow (0.00152) is below the low end of its budget, 0.0021
-  (alpha_low).
-- The step bench fits a fixed charge of +0.13 ± 0.05 µV a cycle on the nominal
-  circuit at fast, 2.9 standard errors from zero, a loop offset of 0.03 mV
-  (step_nominal_c).
+- a_in at slow (0.00154, step bench) is below the low end of its budget,
+  0.0021 (alpha_low).
+- The step bench fitted a fixed charge of +0.13 ± 0.05 µV a cycle on the
+  nominal circuit at fast, 2.9 standard errors from zero, before the feedback
+  steering. It now reads +0.054 ± 0.043 µV, but the cause was not found and
+  the reltol 1e-6 check was not repeated (step_nominal_c).

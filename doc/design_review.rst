@@ -394,3 +394,9 @@ name the run that made them and say model, schematic or extracted.
        beside its transistor run. Sharing one fit between benches is not
        done, because benches share no results.
      - the fit bench; the README's run-time table.
+   * - N5
+     - Zero input switches the decision every cycle and drew 251.6 µW at tt.
+     - minor
+     - The feedback request is steered by the decision through small gates
+       (Design failures, Clock generator).
+     - power_zero_input.

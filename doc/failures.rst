@@ -47,6 +47,37 @@ The start delay left eq barely ahead of phi1
    pull-down is 3 µm. The clocks bench reads an eq lead of 17 ps (fast),
    23 ps (tt) and 34 ps (slow).
 
+Zero-input power was 251.6 µW at tt
+   The power row was read at +0.4 V only, and the power deck let ngspice take
+   1 ns steps, which read about 1.8 µW low. At zero input the bitstream is the
+   idle pattern, so the decision changes every cycle. With a 100 ps step and
+   the decimator's input flop on dout, the power bench read 251.61 µW at zero
+   input and 246.68 µW at +0.4 V (``signoff sim signoff/agatrickle.toml power
+   --corner tt``, extracted core, commit d904bdc). A split of the supply by
+   driven net in scratch runs of the same deck put the 4.9 µW difference in
+   the feedback gating (+1.9 µW, where qp_n and qn_n switched a 10 µm PMOS
+   each), the SR latch (+1.7 µW) and the output flop (+1.4 µW). The feedback
+   NORs also hung 24 µm of gates on phi1_req_n every cycle.
+
+   - Attempt 1 put a NAND of qp, clkbuf and phi1_req and an inverter driver
+     on each side. The feedback then started two gates later and phi1
+     earlier, so it reached 90 % only 74 ps before phi1 reached 10 % at tt,
+     against 216 ps (clocks bench, scratch runs).
+   - Attempt 2 also sized the phi1 request NAND down with its lighter load.
+     phi1 moved back, but the feedback still led it by only 90 ps.
+   - Attempt 3, kept, steers phi1_req_n to one side's inverter driver through
+     a transmission gate gated by qp and qn, and sizes the request NAND's
+     pull-ups down. The clocks bench reads the phases within 50 ps of before
+     at every corner. The power bench reads 246.55 µW at zero input and
+     243.16 µW at +0.4 V at tt (commit 9f26cd3). The feedback gating now
+     draws 11.5 µW at either input, against 16.2 and 14.3 µW, and the SR
+     latch 0.4 µW more for its larger load.
+     In the clean-clone CI of 9f26cd3 every locked row holds. The model's
+     peak SNDR with noise seed 1 moved from 58.16 to 57.60 dB at slow, but
+     over seeds 1 to 8 the fits before and after read a mean of 58.54 and
+     58.33 dB (0.5 dB standard deviation a seed), so the change lies within
+     the seeds' spread.
+
 Bench traps in the clocks deck
    A ``>`` inside an ngspice control-block expression was read as an output
    redirection and wrote a stray file, and ``eq`` is an operator of the

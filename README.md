@@ -15,20 +15,21 @@ Every block is hand-written SPICE of sg13_lv MOS, rhigh and cap_cmim. The integr
 
 ## Results
 
-The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 3b44f3b, with fixed seeds. The model rows run the real-number model with the loop parameters that the fit bench measured on the extracted core in the same run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
+The integrator and the comparator are simulated from their extracted layouts, and the sampler and the clock generator from their schematics, in the run of `signoff run signoff/agatrickle.toml` that `make test` made on a clean clone of commit 9f26cd3, with fixed seeds. The model rows run the real-number model with the loop parameters that the fit bench measured on the extracted core in the same run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, passives wcs) and fast (ff, 1.32 V, 85 °C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| peak_sndr, model, 300 kHz | ≥ 56 dB | 60.22 dB at −1 dBFS | 58.16 dB at −2.5 dBFS | 60.71 dB at −0.5 dBFS | sndr |
-| peak_sndr_stretch, model (stretch) | ≥ 59 dB | 60.22 dB | 58.16 dB, missed | 60.71 dB | sndr |
+| peak_sndr, model, 300 kHz | ≥ 56 dB | 59.71 dB at −1 dBFS | 57.60 dB at −0.5 dBFS | 61.48 dB at −1.5 dBFS | sndr |
+| peak_sndr_stretch, model (stretch) | ≥ 59 dB | 59.71 dB | 57.60 dB, missed | 61.48 dB | sndr |
 | model_agreement, model count less the transistors', +0.4 V | within ±4 | +1 (192 against 191) | 0 (191) | +1 (192 against 191) | tb |
 | ones_density at +0.4 V, 256 cycles | 0.72 to 0.78 | 0.746 (191) | 0.746 (191) | 0.746 (191) | tb |
 | ones_density_negative at −0.6 V, tt | 0.095 to 0.155 | 0.129 (33) | | | tb |
-| hold_drift, zero input (clean-clone CI of d8e2750, preset at the tb deck's charge tolerance) | ≤ 5 % | 0.46 % | 0.22 % | 0.57 % | hold |
-| resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.39 ns (−20 °C), 1.29 ns (85 °C) | | resolve |
+| hold_drift, zero input | ≤ 5 % | 0.50 % | 0.15 % | 0.58 % | hold |
+| resolve_time, 1 mV at codes 0 and ±15, 1.08 V | ≤ 2.0 ns | | 1.44 ns (−20 °C), 1.33 ns (85 °C) | | resolve |
 | trimmed_offset, 40 samples, 27 °C | ≥ 38 of 40 within ±1.5 mV | | 40 of 40 | | trim |
 | trimmed_offset_stretch, within ±1.0 mV | ≥ 38 of 40 | | 40 of 40 | | trim |
-| power, supply and references | ≤ 250 µW | 245.0 µW | | | power |
+| power, supply and references, +0.4 V | ≤ 250 µW | 243.2 µW | | | power |
+| power_zero_input, supply and references, 0 V | ≤ 250 µW | 246.5 µW | | | power |
 | startup, cycles until both boot capacitors hold | ≤ 8 | 1 | 1 | 1 | startup |
 | decimator_bench, decimator_checks, decimator_reset, RTL | 0 failures, ≥ 100 checks, 0 unknown | 0, 173, 0 | | | logic |
 | decimator_route, decimator_setup, decimator_hold | 0 violations, slack ≥ 0 | 0, 1.885 ns (slow), 0.176 ns (fast) | | | flow |
@@ -37,34 +38,37 @@ More figures of the same runs:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| loop DC gain a_in/(1 − β), extracted fit | 0.243 | 0.161 | 0.367 | sndr |
-| dead zone about zero input, model | ±4.23 mV | ±3.32 mV | ±5.12 mV | sndr |
-| a_in and a_fb, fit bench on the extracted core | 0.002583 and 0.002591 | 0.001521 and 0.001537 | 0.004667 and 0.004680 | sndr |
+| loop DC gain a_in/(1 − β), extracted fit | 0.244 | 0.162 | 0.369 | sndr |
+| dead zone about zero input, model | ±4.21 mV | ±3.80 mV | ±5.07 mV | sndr |
+| a_in and a_fb, fit bench on the extracted core | 0.002600 and 0.002608 | 0.001532 and 0.001555 | 0.004691 and 0.004703 | sndr |
 | comparator noise a decision, estimate from .noise on the schematic | 464 µV | 350 µV | 609 µV | sndr |
 | model count at −0.6 V, tt | 34 against 33 | | | tb |
-| supply and reference power | 224.1 and 20.9 µW | | | power |
-| fixed drift a cycle (drift_fixed_uv) | 0.62 µV | 0.56 µV | −0.72 µV | hold |
+| supply and reference power, +0.4 V | 222.0 and 21.1 µW | | | power |
+| supply and reference power, 0 V | 224.9 and 21.6 µW | | | power |
+| fixed drift a cycle (drift_fixed_uv) | 0.41 µV | 0.44 µV | −0.83 µV | hold |
 | v1 common mode after preset | 595.5 mV | 581.6 mV | 595.6 mV | startup |
-| untrimmed offset, 40 samples | | σ 4.96 mV, −9.95 to 9.05 mV | | trim |
-| trimmed offset, 40 samples | | σ 0.48 mV, −0.70 to 0.89 mV, codes −6 to 7 | | trim |
+| untrimmed offset, 40 samples | | σ 5.03 mV, −16.24 to 8.27 mV | | trim |
+| trimmed offset, 40 samples | | σ 0.44 mV, −0.95 to 0.83 mV, codes −5 to 11 | | trim |
 | threshold at code +15 and −15 | | +18.84 and −18.97 mV (−20 °C), +25.87 and −26.01 mV (85 °C) | | resolve |
+
+The power bench runs at +0.4 V for the power row and at 0 V for power_zero_input, with a 100 ps maximum step and dout driving the D input of a kit sg13g2_dfrbp_1 clocked on the clk fall, whose own supply is not counted. Zero input draws 3.4 µW more, because the idle pattern changes the decision every cycle. The 40 trim samples read differently from those of earlier runs (σ 4.96 mV, −9.95 to 9.05 mV in the CI of 3b44f3b), while the nominal thresholds moved by less than 0.01 mV, so the mismatch draw moved with the clock generator's netlist.
 
 At 27 °C the codes ±15 reach +21.85 and −21.98 mV on the extracted comparator (`signoff sim signoff/agatrickle.toml resolve --corner slow --at temp=27`, with the bench that starts from the precharge operating point), against 3σ of the untrimmed offset plus the loop's worst offset under mismatch (5.75 mV, `make mc-loop` on the integrator as now drawn), 20.6 mV.
 
-Each drawn cell's own row is judged on a bench that holds that cell alone. The integrator_alone deck drives the C_SH tops from 10 pF through 10 Ω with the alternating feedback step of the idle loop, and takes phi1, phi1b and eq from bench inverter chains after one 50 Ω clock source. The comparator_alone script runs the resolve search with phi2 from three bench inverters and qp and qn loaded with the clock generator's inputs. The table gives their figures on the extracted cells, from `signoff run signoff/integrator.toml` and `signoff run signoff/comparator.toml` in the clean-clone CI of 3b44f3b (the same as in that of 0b4d9e9), beside those of the benches that drive each extracted cell through the sampler and the clock generator.
+Each drawn cell's own row is judged on a bench that holds that cell alone. The integrator_alone deck drives the C_SH tops from 10 pF through 10 Ω with the alternating feedback step of the idle loop, and takes phi1, phi1b and eq from bench inverter chains after one 50 Ω clock source. The comparator_alone script runs the resolve search with phi2 from three bench inverters and qp and qn loaded with the clock generator's inputs. The table gives their figures on the extracted cells, from `signoff run signoff/integrator.toml` and `signoff run signoff/comparator.toml` in the clean-clone CI of 9f26cd3, beside those of the benches that drive each extracted cell through the sampler and the clock generator.
 
 | Row | Bench | tt | slow | fast |
 |---|---|---|---|---|
 | hold_pct, zero input, idle bits | integrator_alone | 0.33 % | 0.18 % | 0.37 % |
-| hold_pct, through the sampler and the clock generator | step (clean-clone CI of 09fd661) | 0.35 % | 0.18 % | 0.47 % |
-| resolve_time, 1 mV at codes 0 and ±15 | comparator_alone | | 1.40 ns (−20 °C), 1.30 ns (85 °C) | |
-| resolve_time, through the clock generator | resolve | | 1.39 ns (−20 °C), 1.29 ns (85 °C) | |
+| hold_pct, through the sampler and the clock generator | step (signoff sim at commit 9f26cd3) | 0.34 % | 0.13 % | 0.47 % |
+| resolve_time, 1 mV at codes 0 and ±15 | comparator_alone | | 1.44 ns (−20 °C), 1.34 ns (85 °C) | |
+| resolve_time, through the clock generator | resolve | | 1.44 ns (−20 °C), 1.33 ns (85 °C) | |
 
-The comparator alone puts the codes ±15 at +18.86 and −18.96 mV (−20 °C) and +25.85 and −26.06 mV (85 °C), within 0.06 mV of the resolve bench. The hold drift is the small difference of two moves of v1, each a few tens of microvolts, at the opening of SW_IN. SW_IN still passes charge after phi1 has fallen below 90 %, and charge returns to v1 as the equalisers clear x. The figure therefore follows the relative timing of phi1, phi1b and eq. The bench chains place these edges within 40 ps of the clock generator's at every corner (eq opens 20 to 35 ps ahead of phi1 against 8 to 17 ps, and closes 176 to 309 ps after it against 136 to 304 ps), as read in scratch runs of both drives that were not kept. A first deck with a timed source for each phase, matched to the clock generator only at tt, read 0.69 % at slow in such a scratch run.
+The comparator alone puts the codes ±15 at +18.80 and −18.97 mV (−20 °C) and +25.85 and −26.06 mV (85 °C), within 0.06 mV of the resolve bench. The hold drift is the small difference of two moves of v1, each a few tens of microvolts, at the opening of SW_IN. SW_IN still passes charge after phi1 has fallen below 90 %, and charge returns to v1 as the equalisers clear x. The figure therefore follows the relative timing of phi1, phi1b and eq. The bench chains place these edges within 40 ps of the clock generator's at every corner (eq opens 20 to 35 ps ahead of phi1 against 8 to 17 ps, and closes 176 to 309 ps after it against 136 to 304 ps), as read in scratch runs of both drives that were not kept. A first deck with a timed source for each phase, matched to the clock generator only at tt, read 0.69 % at slow in such a scratch run.
 
-The step bench stays a block bench of the modulator's configuration (`signoff sim signoff/agatrickle.toml step --corner C`). In the clean-clone CI of 09fd661 it gave a_in/a_fb of 0.998, 0.991 and 0.998 (a_in 0.00258, 0.00152 and 0.00467). The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
+The step bench stays a block bench of the modulator's configuration (`signoff sim signoff/agatrickle.toml step --corner C`). At commit 9f26cd3 it gave a_in/a_fb of 0.998, 0.993 and 0.998 (a_in 0.00260, 0.00154 and 0.00469). The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
 
-The same step runs fit a fixed charge c of +0.010 ± 0.063 µV (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast) a cycle on the nominal circuit, a loop offset c/α of +0.004, +0.28 and +0.03 mV. The integrator's crossing tap lines are now drawn symmetrically about the axis (Design failures, Integrator). tt and slow read zero within their standard error, and fast lies 2.9 standard errors from it. At reltol 1e-6 fast reads +0.113 ± 0.045 µV (`signoff sim signoff/agatrickle.toml step_fine --corner fast`), so what is left is not the tolerance, and fast stays listed in signoff/pending.
+The same step runs fit a fixed charge c of −0.002 ± 0.066 µV (tt), +0.38 ± 0.25 µV (slow) and +0.054 ± 0.043 µV (fast) a cycle on the nominal circuit, a loop offset c/α of −0.001, +0.25 and +0.01 mV. The integrator's crossing tap lines are drawn symmetrically about the axis (Design failures, Integrator). Before the feedback steering, the step runs of the clean-clone CI of 09fd661 read +0.010 ± 0.063, +0.43 ± 0.26 and +0.13 ± 0.05 µV, with fast 2.9 standard errors from zero, and step_fine at fast read +0.113 ± 0.045 µV at reltol 1e-6. Every corner now lies within 1.5 standard errors of zero. The cause of the earlier figure was not found and step_fine was not run again, so fast stays listed in signoff/pending.
 
 The model's rows take a_in, a_fb, β and c from the fit bench (benches/fit.sp), four forced-bit runs of the sampler, the extracted integrator and the clock generator, at the same corner. The tb bench starts the fit beside its transistor run, then runs the model over the same 256 cycles at the same input with its noise off, so model_agreement needs no second transistor run. The sndr bench runs the fit and the comparator noise bench (on the comparator's schematic, whose device names it probes) and then the model with a 39.7 kHz sine (bin 13 of 2^15 points, Hann window) over an amplitude sweep from −40 to 0 dBFS, with kT/C and the comparator noise on and seed 1. `make sndr CORNER=C` runs the same bench and leaves the spectrum and the SNDR against amplitude as PNG files in build/sndr-C. The stretch row misses at slow, where α is smallest and the comparator noise reaches the input through the loop's low DC gain. The datasheet (doc/datasheet.rst) gathers these figures with its plots, which doc/plots.py makes from this run. The decimator's benches are described under Set-up and use.
 
@@ -72,37 +76,37 @@ The tb count at +0.4 V and tt was compared once, on the schematic before this la
 
 ## Run times
 
-`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit d8e2750 on eight cores, which took 1402 s in all (23.4 minutes, against 30) with 8817 s of CPU. Earlier clean-clone runs took 1638 s (0b4d9e9, 10249 s of CPU), 1803 s (37dbe98, 11232 s) and 1621 s (d08f805, 9935 s), so the 30 minutes were met only in some runs. Three changes cut the CPU since (Design failures, Continuous integration). Each comparator decision ends once the latch has switched, and a trim sample's searches share the decisions they repeat, with all 40 samples' figures unchanged. The loop fit takes the tb deck's charge tolerance, and so do the hold deck's preset and the startup deck. The run of 3b44f3b, before the hold and startup change, took 1328 s with 8320 s of CPU, and a second run of the same code (442ce8e, documents only changed) took 1500 s with 9240 s. The same trim bench took 1719 CPU s in the first of those and 2230 s in the run below, so a bench's CPU under full load varies by about a quarter between runs.
+`make test` prints, after the sign-off (`make times`), the CPU and wall seconds of each configuration, and the wall and CPU seconds of every simulation run. agatrickle/cpu.py adds each run's CPU seconds to its log: a command bench runs under it and it sums the command and every child, and a deck reads its own ngspice process from its control block. The three configurations run side by side (`make signoff`), the comparator's at a lower priority. The figures below are from the clean-clone `.ci/run` of commit 9f26cd3 on eight cores, which took 754 s in all (12.6 minutes, against 30) with 4283 s of CPU. The clean-clone run of d8e2750 took 1402 s with 8817 s of CPU on the same code of every bench but power, and its tb runs took 1003 to 1087 CPU s against 460 to 496 s here. The machines of the two runs therefore differ by about two times, and figures of different runs are compared bench by bench. The power bench now runs twice (+0.4 V and 0 V) at a 100 ps maximum step, 203 CPU s each here, against one run at a 1 ns step that took 365 s in the run of d8e2750.
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
-| agatrickle | 8566 | 1378 |
-| integrator | 68 | 43 |
-| comparator | 183 | 564 |
+| agatrickle | 4131 | 735 |
+| integrator | 37 | 23 |
+| comparator | 94 | 317 |
 
 | Configuration | Bench | Runs | CPU seconds a run |
 |---|---|---|---|
-| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 1059, 1087, 1003, 1048 |
-| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 140, 137, 131 |
-| agatrickle | hold | tt, slow, fast | 86, 91, 79 |
-| agatrickle | power | tt | 365 |
-| agatrickle | startup | tt, slow, fast | 36, 36, 33 |
-| agatrickle | resolve | slow at −20 and 85 °C | 126, 119 |
-| agatrickle | trim | 40 samples at slow, 27 °C | 42 to 72, 2230 in all |
-| agatrickle | logic | once | 1.1 |
-| agatrickle | flow | once | 220 |
-| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 107, 104, 89 |
-| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 60, 71, 59 |
-| integrator | integrator_alone | tt, slow, fast | 6.0, 7.3, 6.5 |
-| comparator | comparator_alone | slow at −20 and 85 °C | 69, 65 |
+| agatrickle | tb (transistors, with the fit beside and the model after) | tt, slow, fast, tt at −0.6 V | 480, 496, 460, 473 |
+| agatrickle | sndr (fit, noise estimate, model sweep) | tt, slow, fast | 72, 70, 71 |
+| agatrickle | hold | tt, slow, fast | 40, 39, 32 |
+| agatrickle | power | tt at +0.4 V and at 0 V | 203, 203 |
+| agatrickle | startup | tt, slow, fast | 16, 16, 14 |
+| agatrickle | resolve | slow at −20 and 85 °C | 44, 41 |
+| agatrickle | trim | 40 samples at slow, 27 °C | 20 to 26, 888 in all |
+| agatrickle | logic | once | 0.5 |
+| agatrickle | flow | once | 146 |
+| agatrickle | fault c1_unit_small | make layout, then sndr at tt, slow, fast | 70, 62, 57 |
+| agatrickle | fault resistor_after_switch | make layout, then hold at tt, slow, fast | 34, 38, 36 |
+| integrator | integrator_alone | tt, slow, fast | 3.6, 3.1, 4.0 |
+| comparator | comparator_alone | slow at −20 and 85 °C | 36, 33 |
 
-The fault second_comb_delay reruns the logic bench, about a second. The fit deck, run alone with ngspice on the netlists of the clean-clone CI of d08f805, took 73 to 78 CPU s at tt, slow and fast, about a tenth of the transistor run beside it (767 CPU s at tt). The modulator's configuration is the longest chain. signoff starts its row runs eight at a time in the order of the rows: the three sndr runs, the four tb runs and power first, then startup, hold, resolve, the trim samples, logic and the flow on the cores that the tb runs leave. The tb runs took 989 to 1065 s of wall time, and the flow, last in that queue, ended the row runs at 1189 s. The planted faults then took 186 s, each fault two corners at a time. The comparator's configuration runs at the lower priority and used 183 s of CPU over 564 s of wall time. The whole run needs about 8800 s of CPU, about 1100 s on eight cores even with no core idle, so a machine with fewer cores would take longer in proportion.
+The fault second_comb_delay reruns the logic bench, about a second. The fit deck, run alone with ngspice on the netlists of the clean-clone CI of d08f805, took 73 to 78 CPU s at tt, slow and fast, about a tenth of the transistor run beside it (767 CPU s at tt) on that machine. The modulator's configuration is the longest chain. signoff starts its row runs eight at a time in the order of the rows: the three sndr runs, the four tb runs and the first power run first, then the second power run, startup, hold, resolve, the trim samples, logic and the flow on the cores that the tb runs leave. The tb runs took 456 to 490 s of wall time, and the planted faults took 115 s after the rows. The comparator's configuration runs at the lower priority and used 94 s of CPU over 317 s of wall time. On the machine of the run of d8e2750 the whole run would need about 8800 s of CPU and 1100 s on eight cores, with one more power run than before.
 
 ## Known limits
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The row of each drawn cell's own configuration is met on its extraction, on a bench that holds that cell alone.
 
-Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.243 (tt), 0.161 (slow) and 0.367 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.2 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.3 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
+Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.244 (tt), 0.162 (slow) and 0.369 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.2 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.8 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
