@@ -66,7 +66,8 @@ Ports
        0.6 V)
    * - trim4
      - in
-     - trim sign, high loads the + drain node
+     - trim sign: high gives a negative code, which loads the drain of the
+       inn device and lowers the comparator threshold
    * - trim3 to trim0
      - in
      - trim magnitude, 8, 4, 2 and 1 units
@@ -240,10 +241,11 @@ Trim
 
 The comparator trim is sign-magnitude. trim4 selects the drain node that is
 loaded, and trim3 to trim0 switch 8, 4, 2 and 1 units. On the extracted
-comparator at slow the codes +15 and −15 move the threshold to +18.84 and
-−18.97 mV at −20 °C and to +25.87 and −26.01 mV at 85 °C (resolve bench), and
-to +21.85 and −21.98 mV at 27 °C (``signoff sim signoff/agatrickle.toml resolve
---corner slow --at temp=27``, README). The 40 mismatch samples of the trim
+comparator at slow the codes +15 (trim4 low with trim3 to trim0 high) and −15
+move the threshold to +18.84 and −18.97 mV at −20 °C and to +25.87 and
+−26.01 mV at 85 °C (resolve bench), and to +21.85 and −21.98 mV at 27 °C
+(``signoff sim signoff/agatrickle.toml resolve --corner slow --at
+temp=27``, README). The 40 mismatch samples of the trim
 bench at slow and 27 °C read σ = 5.03 mV (−16.24 to +8.27 mV) before trim and
 σ = 0.44 mV (−0.95 to +0.83 mV) after, with codes −5 to +11.
 

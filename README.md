@@ -116,7 +116,7 @@ Some figures are not met, and signoff/pending lists each with its best figure. T
 | vrefp, vrefn | in | references, 1.0 V and 0.2 V |
 | clk | in | 100 MHz clock; clk high is the integration phase |
 | rst_n | in | preset while low; hold it low for at least 16 cycles once the supply is up |
-| trim4 | in | trim sign: high loads the + drain node |
+| trim4 | in | trim sign: high gives a negative code, which loads the drain of the inn device and lowers the comparator threshold |
 | trim3 … trim0 | in | trim magnitude, 8, 4, 2 and 1 units |
 | dout | out | bitstream, changes just after the clk rise |
 | vdd, vss | supply | 1.08 to 1.32 V |
