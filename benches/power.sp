@@ -9,7 +9,7 @@ vdigital digital 0 pwl(0 0 2n {vdd})
 xclock_invert clk_fall clk digital 0 sg13g2_inv_1
 xdecimator_flop din din_n clk_fall dout digital digital 0 sg13g2_dfrbp_1
 
-* A 1 ns step read the zero-input power 1.8 uW low. At 100 ps it moves by 0.3 uW when halved.
+* Without a maximum step ngspice takes 1 ns steps here, which read the power low.
 .control
 save v(vdd) i(vsupply) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source)
 tran 0.1n 660n 170n 0.1n
