@@ -278,7 +278,3 @@ note under doc/ describes what was tried.
   tt and fast (peak_sndr_stretch).
 - a_in at slow (0.00154, step bench) is below the low end of its budget,
   0.0021 (alpha_low).
-- The step bench fitted a fixed charge of +0.13 ± 0.05 µV a cycle on the
-  nominal circuit at fast, 2.9 standard errors from zero, before the feedback
-  steering. It now reads +0.054 ± 0.043 µV, but the cause was not found and
-  the reltol 1e-6 check was not repeated (step_nominal_c).

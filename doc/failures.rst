@@ -259,6 +259,11 @@ The nominal step fit read a fixed charge on the drawn integrator
    (tt), +0.43 ± 0.26 µV (slow) and +0.13 ± 0.05 µV (fast), extracted. At tt
    the +0.4 V count is 191 and power is 245.0 µW. Fast is still 2.9 standard
    errors from zero.
+   After the feedback steering of the clock generator (commit 9f26cd3) the
+   step bench reads −0.002 ± 0.066 µV (tt), +0.38 ± 0.25 µV (slow) and
+   +0.054 ± 0.043 µV (fast), and step_fine at fast +0.055 ± 0.043 µV at
+   reltol 1e-6, so every corner lies within 1.6 standard errors of zero and
+   the item is closed. Which part of that change moved it was not isolated.
 
    - Attempt 1 used symmetric levels in the order shn, rp2, x, rn2, shp, the
      taps 3 between the taps 1, and risers of uneven length. It read

@@ -68,7 +68,7 @@ The comparator alone puts the codes ±15 at +18.80 and −18.97 mV (−20 °C) a
 
 The step bench stays a block bench of the modulator's configuration (`signoff sim signoff/agatrickle.toml step --corner C`). At commit 9f26cd3 it gave a_in/a_fb of 0.998, 0.993 and 0.998 (a_in 0.00260, 0.00154 and 0.00469). The comparator noise is an estimate from .noise on the schematic: 464 µV (tt), 350 µV (slow) and 609 µV (fast) a decision (`signoff sim signoff/agatrickle.toml noise --corner C --schematic`, after the input pair change).
 
-The same step runs fit a fixed charge c of −0.002 ± 0.066 µV (tt), +0.38 ± 0.25 µV (slow) and +0.054 ± 0.043 µV (fast) a cycle on the nominal circuit, a loop offset c/α of −0.001, +0.25 and +0.01 mV. The integrator's crossing tap lines are drawn symmetrically about the axis (Design failures, Integrator). Before the feedback steering, the step runs of the clean-clone CI of 09fd661 read +0.010 ± 0.063, +0.43 ± 0.26 and +0.13 ± 0.05 µV, with fast 2.9 standard errors from zero, and step_fine at fast read +0.113 ± 0.045 µV at reltol 1e-6. Every corner now lies within 1.5 standard errors of zero. The cause of the earlier figure was not found and step_fine was not run again, so fast stays listed in signoff/pending.
+The same step runs fit a fixed charge c of −0.002 ± 0.066 µV (tt), +0.38 ± 0.25 µV (slow) and +0.054 ± 0.043 µV (fast) a cycle on the nominal circuit, a loop offset c/α of −0.001, +0.25 and +0.01 mV. The integrator's crossing tap lines are drawn symmetrically about the axis (Design failures, Integrator). Before the feedback steering, the step runs of the clean-clone CI of 09fd661 read +0.010 ± 0.063, +0.43 ± 0.26 and +0.13 ± 0.05 µV, with fast 2.9 standard errors from zero, and step_fine at fast read +0.113 ± 0.045 µV at reltol 1e-6. At reltol 1e-6 fast now reads +0.055 ± 0.043 µV (`signoff sim signoff/agatrickle.toml step_fine --corner fast` at commit 9f26cd3). Every corner lies within 1.6 standard errors of zero, so the fixed charge is no longer listed. Which part of the change moved the fast figure was not isolated.
 
 The model's rows take a_in, a_fb, β and c from the fit bench (benches/fit.sp), four forced-bit runs of the sampler, the extracted integrator and the clock generator, at the same corner. The tb bench starts the fit beside its transistor run, then runs the model over the same 256 cycles at the same input with its noise off, so model_agreement needs no second transistor run. The sndr bench runs the fit and the comparator noise bench (on the comparator's schematic, whose device names it probes) and then the model with a 39.7 kHz sine (bin 13 of 2^15 points, Hann window) over an amplitude sweep from −40 to 0 dBFS, with kT/C and the comparator noise on and seed 1. `make sndr CORNER=C` runs the same bench and leaves the spectrum and the SNDR against amplitude as PNG files in build/sndr-C. The stretch row misses at slow, where α is smallest and the comparator noise reaches the input through the loop's low DC gain. The datasheet (doc/datasheet.rst) gathers these figures with its plots, which doc/plots.py makes from this run. The decimator's benches are described under Set-up and use.
 
@@ -106,7 +106,7 @@ The fault second_comb_delay reruns the logic bench, about a second. The fit deck
 
 The integrator and the comparator are drawn, and every locked row on transistors simulates their extraction. The sampler and the clock generator are still schematics. The row of each drawn cell's own configuration is met on its extraction, on a bench that holds that cell alone.
 
-Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.244 (tt), 0.162 (slow) and 0.369 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.2 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.8 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The step bench still fits a small fixed charge on the nominal circuit at fast (+0.13 ± 0.05 µV, a loop offset of 0.03 mV). The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
+Some figures are not met, and signoff/pending lists each with its best figure. The loop's DC gain a_in/(1 − β) is 0.244 (tt), 0.162 (slow) and 0.369 (fast) against a budget of 0.6, because the equalisers clear the junction x and the resistor taps every hold, so the loop leaks 2.7 to 6.2 times faster than α. Three attempts at it missed (Design failures, Integrator). The comparator's offset, its noise at DC and its trim step therefore reach the input magnified, the idle pattern holds for inputs within ±3.8 to ±5.1 mV, and the production trim leaves up to about ±5 mV at the modulator input (make trim, make trim-transistors). The model's stretch row (59 dB) is missed at slow. α at the slow corner is below its budget for the same reason. The C_SH bottoms stay within 16 mV of the reference midpoint in all nine common-mode runs (three inputs at each corner, extracted core). Each of these is described in Design failures, under doc/.
 
 ## Ports
 
